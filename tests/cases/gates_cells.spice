@@ -1,0 +1,8 @@
+* port order of the kit cells that the small case uses
+
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.ends
+
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB
++ VPB VPWR Q
+.ends
