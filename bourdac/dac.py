@@ -52,14 +52,14 @@ def core_frames(codes, mode, trim, start):
     return [up, down, clear, *idle, *trims, Signal("SPEED", SPEED[mode])]
 
 
-def core_deck(setting, title, signals, stop, period):
+def core_deck(setting, title, signals, stop, period, saved=("v(rc)", "v(clr)", "i(vref_src)")):
     lines = setting.head(f"* {title}", "core")
     lines += supplies(setting)
     lines += ["xcore VDD VSS VREF UP_F DN_F UP_S DN_S CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 RC core",
               "xbias VDD VSS IREF bias", "xota VDD VSS RC VOUT VOUT IREF SPEED ota"]
     for signal in signals:
         lines += signal.lines(setting.vdd)
-    return lines + [".save v(rc) v(clr) i(vref_src)", transient(period, stop)]
+    return lines + [".save " + " ".join(saved), transient(period, stop)]
 
 
 def code128_error(setting, mode, trim):

@@ -24,7 +24,8 @@ def main():
     start = 5 * period
     end = start + 20 * period
     stop = end + SETTLE_ROOM + HOLD
-    lines = core_deck(setting, f"bourdac hold, code {far} then {code}", core_frames([far, code], MODE, TRIM, start), stop, period)
+    lines = core_deck(setting, f"bourdac hold, code {far} then {code}", core_frames([far, code], MODE, TRIM, start), stop, period,
+                      ("v(vout)", "v(rc)"))
     lines += [".control", "run", "wrdata hold.txt v(vout) v(rc)", ".endc"]
     spice.run(setting.folder, "hold", lines)
     waves = measure.read_wrdata(setting.folder / "hold.txt", ["vout", "rc"])

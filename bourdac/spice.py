@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"unable to open|could not find a valid modelname|singular matrix", re.I | re.M)
+                    r"unable to open|could not find a valid modelname", re.I | re.M)
 
 
 class SimulationError(Exception):
