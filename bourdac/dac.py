@@ -230,6 +230,9 @@ def whole_figures(setting, mode, plan, end, waves):
             figures[f"{mode}_error_code{code}_lsb"] = error
         figures[f"{mode}_code_error_lsb"], code = measure.worst(errors, CODES)
         figures[f"{mode}_worst_code"] = code
+        steps, uppers = measure.adjacent_steps(errors, CODES)
+        figures[f"{mode}_bench_dnl_lsb"], code = measure.worst(steps, uppers)
+        figures[f"{mode}_bench_dnl_code"] = code
     starts = measure.rising_edges(time, waves["clr"], threshold)[-len(CODES):]
     figures[f"{mode}_frame_rate_ksps"] = (len(starts) - 1) / (starts[-1] - starts[0]) / 1e3
     falls = measure.falling_edges(time, waves["busy"], threshold)
@@ -270,6 +273,7 @@ def main():
                 figures[f"{mode}_vref_code171_power_uw"] = 1e6 * rate * energies[171]
                 figures[f"{mode}_power_uw"] = figures[f"{mode}_vdd_power_uw"] + figures[f"{mode}_vref_power_uw"]
     figures["max_code_error_lsb"] = max(figures["fast_code_error_lsb"], figures["slow_code_error_lsb"])
+    figures["bench_dnl_lsb"] = max(figures["fast_bench_dnl_lsb"], figures["slow_bench_dnl_lsb"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

@@ -93,6 +93,18 @@ def worst(errors, codes):
     return abs(errors[index]), codes[index]
 
 
+def adjacent_steps(errors, codes):
+    """DNL between neighbouring codes of the list, in LSB, with the upper code of each pair."""
+    steps, uppers = [], []
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1] + 1:
+            steps.append(errors[index] - errors[index - 1])
+            uppers.append(codes[index])
+    if not steps:
+        raise MeasurementError("no two neighbouring codes in the list")
+    return steps, uppers
+
+
 def settled_at(time, follower, source, start, band):
     """First time after start from which follower - source stays within band of its final value."""
     if time[-1] <= start:

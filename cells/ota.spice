@@ -86,8 +86,8 @@ x2a o1 INP tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps
 x2b s1 INN tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos pair load mirror
-xm3 s1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=8 keeps its offset share low; the w=0.42 l=20 version stalled the transient at the slow corner
-xm4 o1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 s1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=16 keeps its offset share low at code 8, where only the pmos pair conducts; w=0.42 stalled the transient at the slow corner
+xm4 o1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage
 xo0 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common source, l=1 for gain at a few uA
@@ -96,6 +96,6 @@ xo0 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=1
 xrzf o1 z1 VSS sky130_fd_pr__res_high_po w=0.35 l=18 $ about 17 kohm, the fast-mode zero resistor
 xrzs z1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ about 120 kohm more in slow mode, where the second-stage gm is a tenth
 xsz z1 SPEED cz VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the slow-mode part of the resistor when SPEED is high
-xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.25 pF, sets 0.66 MHz GBW and 64 deg at tt, fast, mid-scale
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pF, for 60 deg with margin at the fast corner where both pairs conduct; GBW is then 0.53 MHz at tt
 
 .ends ota

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bourdac.measure import (MeasurementError, code_errors, drift, held_values, read_wrdata, rising_edges, settled_at,
+from bourdac.measure import (MeasurementError, adjacent_steps, code_errors, drift, held_values, read_wrdata, rising_edges, settled_at,
                              worst)
 
 VREF = 1.2
@@ -192,3 +192,20 @@ def test_drift_has_its_sign_and_unit():
     assert drift(time, -wave, 50e-6, 100e-6, VREF) == pytest.approx(1e-3 / LSB)
     with pytest.raises(MeasurementError, match="no sample"):
         drift(time, wave, 150e-6, 100e-6, VREF)
+
+
+def test_adjacent_steps_take_the_upper_minus_the_lower():
+    steps, uppers = adjacent_steps([0.1, 0.3, -0.2, 0.4], [7, 8, 15, 16])
+    assert steps == pytest.approx([0.2, 0.6])
+    assert uppers == [8, 16]
+    with pytest.raises(MeasurementError):
+        adjacent_steps([0.1, 0.2], [1, 7])
+    with pytest.raises(MeasurementError):
+        adjacent_steps([0.5, 0.0], [128, 127])
+
+
+def test_adjacent_steps_on_a_halved_tau():
+    codes = [127, 128]
+    steps, _ = adjacent_steps(measure(codes, tau=TAU / 2), codes)
+    expected = ideal_errors(codes, tau=TAU / 2)
+    assert steps == pytest.approx([expected[1] - expected[0]], abs=1e-6)

@@ -1,0 +1,59 @@
+# bourdac
+
+bourdac is an 8-bit relaxation DAC hard macro in SKY130 for a battery power-management chip, where it sets a supply
+monitor's threshold and a buck converter's reference from a 1.2 V reference at a few microwatts. A driver charges one
+MIM capacitor through a res_high_po line from VREF or VSS, LSB first, one bit per period T = τ ln2, so every earlier
+bit is halved before the next one arrives. An 8-bit capacitor trim sets T/τ at each corner, and a two-stage Miller
+buffer drives VOUT. A frame is ten periods: clear, eight bits and settling.
+
+| Mode | SPEED | Bit period | Frame | Rate |
+|---|---|---|---|---|
+| fast | 1 | 200 ns | 2 µs | 500 kS/s |
+| slow | 0 | 2 µs | 20 µs | 50 kS/s |
+
+```
+ CLK RST_N START CODE[7:0] SPEED TRIM[7:0]
+        |
+  +-----v-----+ UP_F,DN_F +--------+ LEG_F
+  |   ctrl    |---------->| driver |------->o--[1 section]--o RC --[10 sections]--o
+  | sequencer | UP_S,DN_S | (VREF) | LEG_S                  |                      |
+  |    (SV)   |---------->|        |-------------------------+----------------------+
+  |           |           +--------+  rcnet: line, C with its trim array, clear switch
+  |           |--- TQ[7:0], CLR ------------------------->| RC
+  +-----------+                                            v
+        | BUSY        bias --IREF (x1 or x10 by SPEED)--> ota, unity gain --> VOUT (2 pF)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The sign-off tool `signoff` is required. It is installed on the project's machines and is not part of this
+repository. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item stands
+in `signoff/pending` with its reason.
+
+Run the main job, the whole DAC converting the 16 codes in both modes at the typical corner:
+
+    make sim-dac CORNER=tt
+
+Run the tests and the whole sign-off (pytest, then `signoff run` on every configuration in `signoff/`):
+
+    make check
+
+Other targets: `make synth` builds the gate netlist of the sequencer from `rtl/`, `make test` runs pytest alone, and
+`make sim-BENCH CORNER=NAME` runs any bench at one corner.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | hand-written SPICE of every block: `driver`, `rcnet` (with `rcnet_body`, the estimated line capacitance), `core`, `ota`, `bias` and the top level `bourdac` |
+| `rtl/` | the sequencer `bourdac_ctrl.sv` and its Yosys script |
+| `benches/` | ngspice decks of the `loop`, `offset`, `startup` and `tau` benches |
+| `bourdac/` | the `dac` and `hold` command benches, the code-error measurement and the gate-netlist converter |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `doc/` | the design review table and the design notes |
+
+The pins and the frame timing are given in `doc/datasheet.rst`.
