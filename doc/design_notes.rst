@@ -4,6 +4,55 @@ Design notes
 Each entry records a failure met during design, its cause and the fix. Figures come from the run named in the
 entry and are schematic-level unless stated otherwise.
 
+Core
+----
+
+Trim ends
+   The base capacitor was first checked against the trim codes that the ``dac`` bench picks at the slow corner (19 to
+   21 of 255). A base of 28.75 x 28.75 um per square was tried to move them further from code 0, but the ``tau``
+   bench then put the fast corner only 4.6% inside code 255. The base stays at 29 x 29 um per square, with the slow
+   corner 5.9 to 6.1% and the fast corner 5.6% inside the trim ends in both modes (``tau`` bench at codes 0 and 255,
+   schematic).
+
+Bias
+----
+
+Bias stuck at zero current at the slow corner
+   The first beta multiplier kicked itself with a diode-connected PMOS from vp to vn. At the slow corner (ss,
+   1.62 V, 0 C) the ``startup`` bench with the buffer replaced by a 1 Mohm load ended at 0.5 nA, so the bias
+   stayed in its zero state, and the buffer's operating point at codes 8 and 255 came out dead. The start-up is now a
+   kick device from vp into vn, gated by a node that three series l=20 PMOS pull high and that the running core pulls
+   low through a w=8 sense device. The first version of that sense device (w=2 l=1) lost to the pull-up and raised
+   the reference from 140 to 227 nA at tt. With the sizes in ``cells/bias.spice`` the ``startup`` bench settles
+   within 2.1 µs at every corner and the output to the buffer is 139 nA at tt. Each reference branch therefore
+   carries about 70 nA, below the 100 to 200 nA that the sizing budget planned. No row depends on it, and the buffer
+   meets its rows on this current.
+
+Buffer
+------
+
+Transient stalled at the slow corner
+   With a w=0.42 l=20 NMOS mirror under the PMOS pair, every transient that held the buffer failed at the slow corner
+   with "timestep too small" on the first drive edge of a core run, and the ``startup`` bench failed at its first
+   time point. Without the buffer the same decks ran. A mirror of w=1 l=8 removed the stall.
+
+Offset at code 8 above the limit
+   The l=8 mirror raised the offset sigma at code 8 in slow mode to 5.4 mV over 30 samples (limit 4 mV), because only
+   the PMOS pair conducts there and the mirror's share of the offset grows as 1/L. The mirror is now w=2 l=16, which
+   gives 3.2 mV at code 8 and still runs the slow-corner transients.
+
+Phase margin lost with the longer mirror
+   The w=2 l=16 mirror put a lower pole in the first stage, and the fast corner at code 128 in fast mode fell to
+   58.2 deg. The Miller capacitor was raised from 25 x 25 um to 28 x 28 um, for 63.3 deg at the fast corner and a GBW
+   of 0.53 MHz at tt, below the planned 1 MHz. VOUT then settles to 0.1 LSB in 5.0 µs at code 8 after code 255 at the
+   fast corner, at the edge of the 5 µs that the pin table gives.
+
+False operating point in the loop and offset benches
+   At the slow corner the operating point of the unity-gain buffer could land with VOUT at a rail, where the loop gain
+   is zero. The ``loop`` and ``offset`` decks now give ``.nodeset v(out)`` at the input level. The ``startup`` bench
+   shows that the buffer reaches the follower state in transient from a supply ramp at every corner (VOUT within
+   0.6 mV of its input at 99 µs).
+
 Logic
 -----
 
@@ -24,3 +73,14 @@ Reset never seen in the RTL simulation
 Merged stimulus edges
    Printing PWL times to four digits fused the 100 ps edges of the logic stimulus, and ngspice warned of
    non-increasing time points. Stimulus times are printed to twelve digits in ``bourdac/stimulus.py``.
+
+Benches
+-------
+
+Warnings taken as failures
+   The first ``dac`` bench stopped at the slow corner on ngspice's "singular matrix" warning, which gmin stepping
+   then resolved. Only errors, aborted runs and a time step that became too small now fail a run.
+
+Measures out of reach of the control section
+   Results of ``.meas`` cards are not vectors in the control section, so the first ``startup`` deck computed nothing.
+   Every measure that a later line uses is now a ``meas`` in the control section.

@@ -24,7 +24,7 @@ built yet is also listed in ``signoff/pending``.
        frames.
      - ``dac`` bench prints ``fast_frame_rate_ksps`` and ``slow_frame_rate_ksps`` from the CLR edges; the logic
        bench case with START held high
-     - frame rate printed; logic bench not built
+     - 500 and 50 kS/s at tt (schematic); logic bench not built
    * - 2
      - Logic clocking about 19 flops each period and a 1.5 MHz buffer pushed the fast-mode total to 21.5 to
        27 µW against 22 µW.
@@ -33,7 +33,7 @@ built yet is also listed in ``signoff/pending``.
        multiplexer, and the buffer GBW is about 1 MHz where both pairs conduct.
      - ``dac`` bench prints ``fast_ctrl_power_uw`` (ctrl's own VDD current, probed in the whole-DAC run);
        ``loop`` bench prints the buffer supply current
-     - run at tt
+     - ctrl 2.20 µW, buffer and bias 3.40 µA, total 16.58 µW at tt (schematic)
    * - 3
      - The 16 function codes draw 0.73 C VREF² per frame from VREF against 1.25 C VREF² averaged over all codes,
        so power taken on them reads about 3 µW low.
@@ -41,7 +41,7 @@ built yet is also listed in ``signoff/pending``.
      - Power is the whole DAC's VDD power on the 16 codes plus VREF power averaged over all 256 codes from the
        core in the same bench. Repeated code 171 is printed as the worst case.
      - ``dac`` bench prints VDD power, VREF power on the 16 codes, the 256-code VREF mean and code 171 apart
-     - run at tt
+     - VREF 4.77 µW on the 16 codes against 8.13 µW over 256 codes, fast, tt (schematic)
    * - 4
      - VOUT is still slewing when BUSY falls (code 255 after code 8 is 3.9 LSB off), so a hold window opened at
        BUSY reads settling as drift.
@@ -49,7 +49,8 @@ built yet is also listed in ``signoff/pending``.
      - The hold window opens once VOUT has settled to 0.1 LSB, after the far code was converted first. VOUT
        settling is stated in the pin table (5 µs fast, 50 µs slow).
      - ``hold`` bench prints ``settle_us`` and ``drift_lsb``; ``dac`` bench prints VOUT − V(rc) when BUSY falls
-     - run at the fast corner
+     - VOUT is −233 mV off at BUSY's fall (fast, tt); settled in 4.97 µs and 0.431 LSB of drift at the fast
+       corner (schematic)
    * - 5
      - With heads, poly width, tc1 and the MIM edge term the τ spread is ×1.29 and ×0.755, which left 1 to 3% of
        trim margin instead of 5%.
@@ -58,7 +59,9 @@ built yet is also listed in ``signoff/pending``.
        modes.
      - ``tau`` bench at trim codes 0 and 255 at the slow and fast corners; the ``dac`` bench prints each mode's
        trim code
-     - run by hand (see ``doc/design_notes.rst``)
+     - at code 0 on the slow corner τ is 5.9% (fast mode) and 6.1% (slow mode) below the τ needed, and at code
+       255 on the fast corner 5.6% above it in both modes (``tau`` bench, schematic); the ``dac`` bench picks codes
+       19 to 21 at the slow corner and 222 to 224 at the fast corner
    * - 6
      - With passives and transistors at opposite corners τ needs 0.70 to 1.42 of the typical C, beyond an 8-bit
        trim of ±30%.
@@ -91,7 +94,7 @@ built yet is also listed in ``signoff/pending``.
        change.
      - ``dac`` slow run converts code 255 fast, changes SPEED and TRIM while idle, then converts code 128 slow
        (``change_fast_error_lsb``, ``change_slow_error_lsb``); logic bench case writing TRIM mid-frame
-     - dac run at tt; logic bench not built
+     - 0.258 and −0.108 LSB at tt (schematic); logic bench not built
    * - 10
      - The clear residual was budgeted at 0.10 LSB although an initial value is divided by 256, and the
        voltage-dependent capacitance entries were too low.
@@ -104,7 +107,7 @@ built yet is also listed in ``signoff/pending``.
      - minor
      - Budget restated at 13 minutes. Both modes run side by side in the bench.
      - ``dac`` bench prints ``cpu_s``
-     - printed at every corner
+     - 1887 s of CPU at tt, four simulations side by side; the whole CI run took about 12 minutes on 8 cores
    * - 12
      - The driver's own release charge after the MSB (gate-drain coupling of the wide leg PMOS and the leg's
        junctions) puts about +30 fC after a 1 and −12 fC after a 0 on 9 pF, a step of about 1 LSB at mid-scale
@@ -112,5 +115,5 @@ built yet is also listed in ``signoff/pending``.
      - breaks the DNL margin
      - Complementary dummy devices on each leg cancel the gate coupling, the residual is taken from block
        simulation, and a DNL row between adjacent bench codes is kept by the project.
-     - release-charge run of the driver; model term and DNL row
-     - see ``doc/design_notes.rst``; model and DNL row not built
+     - ``bench_dnl`` row of the project (largest step between neighbouring bench codes on transistors); model term
+     - dummies not built; ``bench_dnl`` met at 0.481 LSB worst (slow corner, schematic), with little margin

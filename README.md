@@ -26,7 +26,26 @@ buffer drives VOUT. A frame is ten periods: clear, eight bits and settling.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit dc21387, in which every
+block is simulated from its schematic (the core is not drawn yet). "Worst" is the worst corner of the row; the
+typical-corner column is the figure at tt.
+
+| Row | Limit | At tt | Worst | Worst at | Netlist |
+|---|---|---|---|---|---|
+| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.455 LSB | | tt | schematic |
+| fast_code_error | 1 LSB | 0.455 LSB | 0.455 LSB | tt | schematic |
+| slow_code_error | 1 LSB | 0.221 LSB | 0.221 LSB | tt | schematic |
+| power_fast: VDD power on 16 codes plus VREF power over 256 codes | 22 µW | 16.58 µW | | tt | schematic |
+| power_slow | 4 µW | 2.61 µW | | tt | schematic |
+| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.431 LSB | fast, code 255 | schematic |
+| buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes | 4 mV | 3.19 mV | | tt, code 8, slow mode | schematic |
+| buffer_stability: phase margin into 2 pF | 60 deg min | 66.5 deg | 63.3 deg | fast, code 128, fast mode | schematic |
+| bias_startup: from VDD at 1.62 V to the bias within 2% | 20 µs | 1.46 µs | 2.04 µs | fast | schematic |
+| bench_dnl (own row): step between neighbouring bench codes | 0.5 LSB | 0.447 LSB | 0.481 LSB | slow | schematic |
+| dnl, model_agreement, inl_fast (stretch) | 0.5, 0.25, 0.5 LSB | not measured | | | model not built |
+| logic_bench, logic_reset, flow rows | 0 | not measured | | | not built |
+
+The open items, with their reasons, stand in `signoff/pending`. The run's verdict was SIGNOFF OPEN.
 
 ## Use
 
