@@ -1,22 +1,23 @@
-bourdac buffer offset in unity gain
+buffer offset in unity gain
 
-.param code=128 speed=1
+.param vdd=1.8 vref=1.2 code=128 speed=1
 
-vsupply VDD 0 {vdd}
-vbench VDD_BENCH 0 {vdd}
-vin INP 0 {code*vref/256}
-vspeed speed_src 0 {speed*vdd}
-xspeed speed_src 0 0 VDD_BENCH VDD_BENCH SPEED sky130_fd_sc_hd__buf_2
+vdd vdd 0 {vdd}
 
-xbias VDD 0 IREF bias
-xota VDD 0 INP OUT OUT IREF SPEED ota
-cload OUT 0 2p
+* speed through a kit buffer
+vspeed speed_in 0 {speed*vdd}
+xspeed speed_in 0 0 vdd vdd speed sky130_fd_sc_hd__buf_2
 
-* guides the operating point to the follower state, which the startup bench reaches in transient
-.nodeset v(out)={code*vref/256}
+xbias vdd 0 iref bias
+xota vdd 0 in out out iref speed ota
+cload out 0 2p
+vin in 0 {code*vref/256}
 
 .control
+save v(out) v(in)
 op
-let offset_mv = (v(out) - v(inp)) * 1e3
+let offset_mv = 1e3*(v(out) - v(in))
 print offset_mv
 .endc
+
+.end
