@@ -1,23 +1,22 @@
-buffer offset in unity gain
+bourdac buffer offset in unity gain
 
-.param vdd=1.8 vref=1.2 code=128 speed=1
+.param code=128 speed=1
 
-vdd vdd 0 {vdd}
+vsupply VDD 0 {vdd}
+vbench VDD_BENCH 0 {vdd}
+vin INP 0 {code*vref/256}
+vspeed speed_src 0 {speed*vdd}
+xspeed speed_src 0 0 VDD_BENCH VDD_BENCH SPEED sky130_fd_sc_hd__buf_2
 
-* speed through a kit buffer
-vspeed speed_in 0 {speed*vdd}
-xspeed speed_in 0 0 vdd vdd speed sky130_fd_sc_hd__buf_2
+xbias VDD 0 IREF bias
+xota VDD 0 INP OUT OUT IREF SPEED ota
+cload OUT 0 2p
 
-xbias vdd 0 iref bias
-xota vdd 0 in out out iref speed ota
-cload out 0 2p
-vin in 0 {code*vref/256}
+* guides the operating point to the follower state, which the startup bench reaches in transient
+.nodeset v(out)={code*vref/256}
 
 .control
-save v(out) v(in)
 op
-let offset_mv = 1e3*(v(out) - v(in))
+let offset_mv = (v(out) - v(inp)) * 1e3
 print offset_mv
 .endc
-
-.end

@@ -1,33 +1,32 @@
-bias start-up on a supply ramp from 0 V
+bourdac bias and buffer start-up on a supply ramp
 
-.param vdd=1.8 vref=1.2 code=128 speed=1
+.param speed=1 ramp=10u threshold={min(vdd, 1.62) - 1m}
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+vsupply VDD 0 pwl(0 0 {ramp} {vdd})
+vthreshold THRESHOLD 0 {threshold}
+vbench VDD_BENCH 0 pwl(0 0 {ramp} {vdd})
+vin INP 0 {64*vref/256}
+vexpect EXPECT 0 {64*vref/256}
+vspeed speed_src 0 pwl(0 0 {ramp} {speed*vdd})
+xspeed speed_src 0 0 VDD_BENCH VDD_BENCH SPEED sky130_fd_sc_hd__buf_2
 
-* speed through a kit buffer
-vspeed speed_in 0 pwl(0 0 10u {speed*vdd})
-xspeed speed_in 0 0 vdd vdd speed sky130_fd_sc_hd__buf_2
+xbias VDD 0 IREF bias
+vsense IREF IREF_OTA 0
+xota VDD 0 INP OUT OUT IREF_OTA SPEED ota
+cload OUT 0 2p
 
-* reference current sensed on its way to the buffer
-xbias vdd 0 iref bias
-vsense iref iref_ota 0
-xota vdd 0 in out out iref_ota speed ota
-cload out 0 2p
-vin in 0 {code*vref/256}
+.tran 10n 100u 0 50n uic
 
 .control
-save v(vdd) i(vsense)
-tran 20n 200u
-
-* time from VDD crossing 1.62 V to the current staying within 2% of its final value
-meas tran t_cross when v(vdd)=1.6199 rise=1
-meas tran i_final avg i(vsense) from=180u to=200u
-let outside = abs(i(vsense) - i_final) gt 0.02*abs(i_final)
-let last_out = vecmax(time*outside)
-let late = last_out - t_cross
-let settle_us = 1e6*late*(late gt 0)
-let iref_na = 1e9*i_final
-print settle_us iref_na
+run
+meas tran supply_up when v(vdd)=v(threshold) rise=1
+meas tran final find i(vsense) at=99u
+meas tran vout_end find v(out) at=99u
+meas tran vout_expect find v(expect) at=99u
+let error = abs(i(vsense) / final - 1)
+meas tran settled when error=0.02 cross=last
+let settle_us = (settled - supply_up) * 1e6
+let final_na = final * 1e9
+let vout_error_mv = (vout_end - vout_expect) * 1e3
+print settle_us final_na vout_error_mv
 .endc
-
-.end
