@@ -53,6 +53,20 @@ False operating point in the loop and offset benches
    shows that the buffer reaches the follower state in transient from a supply ramp at every corner (VOUT within
    0.6 mV of its input at 99 µs).
 
+Cascoded buffer raised the DNL
+   A second buffer, with the NMOS pair folded through lvt cascodes, a 0.5/20 mirror and a capacitive start-up kick in
+   the bias, met the loop, offset and start-up rows with more margin (65.6 deg, 2.94 mV, 2.17 µs worst). Its input
+   capacitance varies by up to 38 fF peak-to-peak where each input pair turns on or off, against 45 fF for the whole
+   RC node. On the RC node the step between neighbouring bench codes rose to 0.58 LSB at tt and 0.56 LSB at the slow
+   corner, over the 0.5 LSB of the ``bench_dnl`` row, and the fast-mode code error reached 0.69 LSB at the fast
+   corner (``signoff run`` on commit 2eb5845, schematic). The earlier buffer was kept. Its input capacitance against
+   voltage has not been measured yet.
+
+The narrowest long NMOS at ss and 0 C
+   The same work showed that an nfet_01v8 of w=0.42 l=20 in the ss section at 0 C has no operating point at zero bias,
+   which explains the stalled transients and false operating points met above. No device of that size is left in the
+   buffer.
+
 Logic
 -----
 
