@@ -26,7 +26,7 @@ xr4 r3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250
 * start-up
 * A weak pull-up holds the kick node high while vn is low, and the kick device then pulls vp into vn.
 * Once the core runs, vn holds the sense device on and the kick node low.
-xsu_pull0 kick VSS pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three of the longest in series: a few nA when running
+xsu_pull0 kick VSS pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three of the longest in series; they still draw about 180 nA at tt while the core runs
 xsu_pull1 pull VSS pull2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_pull2 pull2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_sense kick vn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong against the pull-up once vn is up

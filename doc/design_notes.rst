@@ -28,6 +28,12 @@ Bias stuck at zero current at the slow corner
    carries about 70 nA, below the 100 to 200 nA that the sizing budget planned. No row depends on it, and the buffer
    meets its rows on this current.
 
+Start-up pull-up drawing current
+   The three series 0.42/20 PMOS that hold the kick node high are fully on at every supply, so they draw about
+   180 nA at tt while the core runs (the bias cell takes 460 nA from VDD in an operating point at tt, against the
+   280 nA of its two branches). That is about 0.3 µW, inside both power rows, but above the 0.7 µW bias line of the
+   power budget together with the branches. A pull-up that turns off once the core runs is still to be designed.
+
 Buffer
 ------
 
