@@ -14,7 +14,7 @@ build/ctrl/ctrl.json: rtl/bourdac_ctrl.sv rtl/synth.tcl
 	yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
 build/ctrl/ctrl.spice: build/ctrl/ctrl.json bourdac/gates.py
-	$(PYTHON) -m bourdac.gates $< $@ --rename trim_q=TQ
+	$(PYTHON) -m bourdac.gates $< $@ --rename trim_sw=TQ
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -33,13 +33,16 @@ def transient(period, stop):
 # core alone, driven frame by frame
 
 def core_frames(codes, mode, trim, start):
-    """Driver, clear and trim signals of back-to-back frames, as the logic would give them."""
+    """Driver, clear and trim signals of back-to-back frames, as the logic gives them: every trim switch closes in the clear period."""
     period, leg = PERIOD[mode], mode[0].upper()
     up, down, clear = Signal(f"UP_{leg}"), Signal(f"DN_{leg}"), Signal("CLR")
     idle = [Signal("UP_S" if leg == "F" else "UP_F"), Signal("DN_S" if leg == "F" else "DN_F")]
+    trims = [Signal(f"TQ{bit}", value) for bit, value in enumerate(bits(trim))]
     for frame, code in enumerate(codes):
         begin = start + 10 * frame * period
         clear.at(begin, 1)
+        for switch, value in zip(trims, bits(trim)):
+            switch.at(begin, 1).at(begin + period, value)
         up.at(begin, 0)
         down.at(begin, 1)
         clear.at(begin + period, 0)
@@ -48,7 +51,6 @@ def core_frames(codes, mode, trim, start):
             down.at(begin + (1 + bit) * period, 1 - value)
         up.at(begin + 9 * period, 0)
         down.at(begin + 9 * period, 0)
-    trims = [Signal(f"TQ{bit}", value) for bit, value in enumerate(bits(trim))]
     return [up, down, clear, *idle, *trims, Signal("SPEED", SPEED[mode])]
 
 

@@ -11,7 +11,7 @@ module bourdac_ctrl (
     output logic       up_s,
     output logic       dn_s,
     output logic       clr,
-    output logic [7:0] trim_q
+    output logic [7:0] trim_sw
 );
 
     localparam logic [3:0] CLEAR = 4'd0;
@@ -22,6 +22,7 @@ module bourdac_ctrl (
     logic       load_clk;
     logic [7:0] code_q;
     logic       speed_q;
+    logic [7:0] trim_q;
 
     assign accept = start && (!busy || period == SETTLE);
 
@@ -83,5 +84,8 @@ module bourdac_ctrl (
             dn_s <= drive_dn && !fast;
             clr <= accept;
         end
+
+    // every trim switch closes with the clear switch, so an unselected group starts each frame with an empty plate
+    assign trim_sw = trim_q | {8{clr}};
 
 endmodule
