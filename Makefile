@@ -20,13 +20,30 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: synth
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit $$?; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		begin=$$(date +%s); signoff run $$config; status=$$?; \
+		echo "$$config took $$(( $$(date +%s) - begin )) s"; [ $$status -eq 0 ] || exit $$status; \
+	done
 
 check: test signoff
 
 # one bench at one corner while designing, for example `make sim-dac CORNER=slow`
 sim-%: synth
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI;
+# tau runs at both trim ends to show the trim span
+CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := tau release supply loop startup hold
+
+crossings: synth
+	mkdir -p runs/crossings
+	failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		at=; [ $$bench = tau ] && at="--at trim=0,255 --at speed=0,1"; \
+		signoff sim crossings/bourdac.toml $$bench --corner $$corner $$at > runs/crossings/$$corner.$$bench.log 2>&1 \
+			|| { echo "$$bench failed at $$corner"; failed=1; }; \
+		grep -E "^(row|$$bench) " runs/crossings/$$corner.$$bench.log; \
+	done; done; exit $$failed
 
 clean:
 	rm -rf build
