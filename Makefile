@@ -30,3 +30,16 @@ sim-%: synth
 
 clean:
 	rm -rf build
+
+# core layout, drawn by magic in batch from the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/core.gds
+
+# generated cells left from an earlier run are read back at the wrong scale, so the folder starts empty
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/rcnet.gds && test -s $@

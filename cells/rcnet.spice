@@ -1,53 +1,51 @@
 .subckt rcnet VSS LEG_F LEG_S RC CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7
 
 * line: eleven sections of four devices, rc tapped after the first
-xr1a LEG_F l1a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07 $ narrowest poly; four of these make a section of about 90 squares and 32 kohm
-xr1b l1a l1b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr1c l1b l1c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr1d l1c RC VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr2a RC l2a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr2b l2a l2b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr2c l2b l2c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr2d l2c t2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr3a t2 l3a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr3b l3a l3b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr3c l3b l3c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr3d l3c t3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr4a t3 l4a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr4b l4a l4b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr4c l4b l4c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr4d l4c t4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr5a t4 l5a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr5b l5a l5b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr5c l5b l5c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr5d l5c t5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr6a t5 l6a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr6b l6a l6b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr6c l6b l6c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr6d l6c t6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr7a t6 l7a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr7b l7a l7b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr7c l7b l7c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr7d l7c t7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr8a t7 l8a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr8b l8a l8b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr8c l8b l8c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr8d l8c t8 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr9a t8 l9a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr9b l9a l9b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr9c l9b l9c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr9d l9c t9 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr10a t9 l10a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr10b l10a l10b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr10c l10b l10c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr10d l10c t10 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr11a t10 l11a VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr11b l11a l11b VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr11c l11b l11c VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xr11d l11c LEG_S VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
+xr1a LEG_F l1a VSS sky130_fd_pr__res_high_po_0p35 l=7.07 $ narrowest poly (0.35 um); four of these make a section of about 90 squares and 32 kohm
+xr1b l1a l1b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr1c l1b l1c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr1d l1c RC VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr2a RC l2a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr2b l2a l2b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr2c l2b l2c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr2d l2c t2 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr3a t2 l3a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr3b l3a l3b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr3c l3b l3c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr3d l3c t3 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr4a t3 l4a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr4b l4a l4b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr4c l4b l4c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr4d l4c t4 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr5a t4 l5a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr5b l5a l5b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr5c l5b l5c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr5d l5c t5 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr6a t5 l6a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr6b l6a l6b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr6c l6b l6c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr6d l6c t6 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr7a t6 l7a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr7b l7a l7b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr7c l7b l7c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr7d l7c t7 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr8a t7 l8a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr8b l8a l8b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr8c l8b l8c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr8d l8c t8 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr9a t8 l9a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr9b l9a l9b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr9c l9b l9c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr9d l9c t9 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr10a t9 l10a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr10b l10a l10b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr10c l10b l10c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr10d l10c t10 VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr11a t10 l11a VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr11b l11a l11b VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr11c l11b l11c VSS sky130_fd_pr__res_high_po_0p35 l=7.07
+xr11d l11c LEG_S VSS sky130_fd_pr__res_high_po_0p35 l=7.07
 
-xbody VSS LEG_F l1a l1b l1c RC l2a l2b l2c t2 l3a l3b l3c t3 l4a l4b l4c t4 l5a l5b l5c t5 l6a l6b
-+ l6c t6 l7a l7b l7c t7 l8a l8b l8c t8 l9a l9b l9c t9 l10a l10b l10c t10 l11a l11b l11c LEG_S rcnet_body
 
 * base capacitor, top plate on rc
 xcb0 RC VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ four squares of about 1.7 pF make the base, so trim code 0 still holds the slow corner

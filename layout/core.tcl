@@ -1,0 +1,166 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# writes build/layout/{rcnet,core}.gds and the .mag cells they come from
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+snap internal
+
+# sizes
+set base_side 29.0
+set unit_side 3.05
+set line_l 7.07
+set sections 11
+set per_section 4
+set line_pitch 1.0
+
+# trim groups: columns and rows of one generator array each, msb first
+set groups {{7 8 16} {6 4 16} {5 2 16} {4 1 16} {3 1 8} {2 1 4} {1 1 2} {0 1 1}}
+
+proc um {value} { return "${value}um" }
+
+proc paint_rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    paint_rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+proc cell_bbox {name} {
+    select clear
+    select cell $name
+    set values [lmap v [box values] {magic::i2u $v}]
+    select clear
+    return $values
+}
+
+# place a generated device with its bounding box's lower left (or upper left) at x y
+proc place_device {name device x y overrides {anchor ll}} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}[dict merge [sky130::${device}_defaults] $overrides]
+    lassign [cell_bbox $name] x0 y0 x1 y1
+    if {$anchor eq "ul"} { set y [expr {$y - ($y1 - $y0)}] }
+    select cell $name
+    move to [um $x] [um $y]
+    select clear
+    return [cell_bbox $name]
+}
+
+# vias from metal1 up to the given metal, centred on x y
+proc via_stack {x y top} {
+    set h 0.25
+    box [um [expr {$x - $h}]] [um [expr {$y - $h}]] [um [expr {$x + $h}]] [um [expr {$y + $h}]]
+    sky130::via1_draw
+    if {$top >= 3} { sky130::via2_draw }
+    if {$top >= 4} { sky130::via3_draw }
+}
+
+# nfet switch with its channel centred on cx cy: channel terminals on metal1 at cx -/+ 0.22 and
+# cy - 0.155, gate pad above at cy + 0.62, guard ring on metal1 below at cy - 1.13.
+# The lower gate pad is left out because it alone is under the metal1 minimum area.
+proc nmos_switch {name cx cy} {
+    place_device $name sky130_fd_pr__nfet_01v8 [expr {$cx - 1.055}] [expr {$cy - 1.395}] {w 1 l 0.15 botc 0 viagb 100}
+}
+
+load rcnet -force
+box 0 0 0 0
+
+# capacitor arrays, top edges on one line
+set unit_pitch [expr {$unit_side + 3.06}]
+set array_bottom 7.0
+set top [expr {$array_bottom + 16 * ($unit_side + 1.6)}]
+set gap 3.0
+
+set base [place_device cbase sky130_fd_pr__cap_mim_m3_1 0 $top [list w $base_side l $base_side nx 2 ny 2 bconnect 0] ul]
+lassign $base left bottom right
+paint_rect m3 $left $bottom $right [expr {$top - 0.6}]
+
+set x [expr {$right + 2 * $gap}]
+set trim_x {}
+foreach group $groups {
+    lassign $group bit columns rows
+    set name c$bit
+    if {$rows > 1} {
+        lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 $x $top [list w $unit_side l $unit_side nx $columns ny $rows bconnect 0] ul] left bottom right
+    } else {
+        lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 $x [expr {$top - 0.6}] [list w $unit_side l $unit_side bconnect 0] ul] left bottom right
+        set strap [expr {$left + 0.2 + $unit_side / 2}]
+        paint_rect m4 [expr {$strap - 0.26}] [expr {($bottom + $top) / 2}] [expr {$strap + 0.26}] $top
+    }
+    paint_rect m3 $left $bottom $right [expr {$top - 0.6}]
+    lappend trim_x [list $bit $left $bottom]
+    set x [expr {$right + $gap}]
+}
+set east $x
+
+# rc bus on metal4 over the top plate straps
+paint_rect m4 0 [expr {$top - 0.1}] $east [expr {$top + 2.5}]
+
+# trim switches on a row below the arrays, vss rail below them
+set row 3.0
+port_label VSS m1 0 0 $east 0.8
+foreach entry $trim_x {
+    lassign $entry bit left bottom
+    set cx [expr {$left + 1.3}]
+    set sd [expr {$row - 0.155}]
+    nmos_switch s$bit $cx $row
+    paint_rect m1 [expr {$cx + 0.105}] [expr {$sd - 0.25}] [expr {$cx + 1.65}] [expr {$sd + 0.25}]
+    via_stack [expr {$cx + 1.4}] $sd 3
+    paint_rect m3 [expr {$cx + 1.15}] [expr {$sd - 0.25}] [expr {$cx + 1.65}] [expr {$bottom + 0.5}]
+    paint_rect m1 [expr {$cx - 1.5}] [expr {$sd - 0.15}] [expr {$cx - 0.105}] [expr {$sd + 0.15}]
+    paint_rect m1 [expr {$cx - 1.5}] 0.4 [expr {$cx - 1.2}] [expr {$sd + 0.15}]
+    paint_rect m1 [expr {$cx - 0.3}] 0.4 [expr {$cx + 0.3}] [expr {$row - 1.1}]
+    port_label TQ$bit m1 [expr {$cx - 0.15}] [expr {$row + 0.5}] [expr {$cx + 0.15}] [expr {$row + 2.0}]
+}
+
+# base bottom plate down to the rail
+via_stack 10.5 0.4 3
+paint_rect m3 10.25 0.15 10.75 [expr {$top + 0.5 - 2 * ($base_side + 1.6)}]
+
+# line: vertical devices joined alternately at the top and the bottom
+set line_x 20.0
+set line_y [expr {$top + 11.5}]
+set count [expr {$sections * $per_section}]
+for {set i 0} {$i < $count} {incr i} {
+    set cx [expr {$line_x + $i * $line_pitch}]
+    lassign [place_device r$i sky130_fd_pr__res_high_po_0p35 [expr {$cx - 0.175}] $line_y [list l $line_l guard 0]] x0 y0 x1 y1
+    set line_top $y1
+}
+for {set i 0} {$i < $count - 1} {incr i} {
+    set cx [expr {$line_x + $i * $line_pitch}]
+    if {$i % 2 == 0} {
+        paint_rect m1 [expr {$cx - 0.125}] [expr {$line_top - 0.53}] [expr {$cx + $line_pitch + 0.125}] [expr {$line_top - 0.03}]
+    } else {
+        paint_rect m1 [expr {$cx - 0.125}] [expr {$line_y + 0.03}] [expr {$cx + $line_pitch + 0.125}] [expr {$line_y + 0.53}]
+    }
+}
+set line_east [expr {$line_x + ($count - 1) * $line_pitch}]
+port_label LEG_F m1 [expr {$line_x - 3}] [expr {$line_y + 0.03}] [expr {$line_x + 0.125}] [expr {$line_y + 0.53}]
+port_label LEG_S m1 [expr {$line_east - 0.125}] [expr {$line_y + 0.03}] [expr {$line_east + 3}] [expr {$line_y + 0.53}]
+
+# rc tap after the first section, down to the bus
+set tap [expr {$line_x + ($per_section - 0.5) * $line_pitch}]
+port_label RC m1 [expr {$tap - 0.25}] [expr {$top + 1.75}] [expr {$tap + 0.25}] [expr {$line_y + 0.53}]
+via_stack $tap [expr {$top + 2.0}] 4
+
+# clear switch beside the tap, vss from the base plate on metal3
+set cx [expr {$tap + 3.0}]
+set cy [expr {$top + 5.5}]
+set sd [expr {$cy - 0.155}]
+nmos_switch sclr $cx $cy
+paint_rect m1 [expr {$tap + 0.25}] [expr {$sd - 0.15}] [expr {$cx - 0.105}] [expr {$sd + 0.15}]
+paint_rect m1 [expr {$cx + 0.105}] [expr {$sd - 0.25}] [expr {$cx + 1.65}] [expr {$sd + 0.25}]
+via_stack [expr {$cx + 1.4}] $sd 3
+paint_rect m3 [expr {$cx + 1.15}] [expr {$top - 1.0}] [expr {$cx + 1.65}] $sd
+paint_rect m1 [expr {$cx + 1.15}] [expr {$cy - 1.245}] [expr {$cx + 1.65}] $sd
+paint_rect m1 [expr {$cx - 0.3}] [expr {$cy - 1.245}] [expr {$cx + 1.65}] [expr {$cy - 1.015}]
+port_label CLR m1 [expr {$cx - 0.15}] [expr {$cy + 0.5}] [expr {$cx + 0.15}] [expr {$cy + 2.5}]
+
+save rcnet
+writeall force
+gds write rcnet.gds
+quit -noprompt
