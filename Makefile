@@ -43,3 +43,11 @@ build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/rcnet.gds && test -s $@
+
+# the core's own extraction: magic's netlist plus the poly line's body capacitance
+.PHONY: extracted
+extracted: build/body/core.spice
+
+build/body/core.spice: build/layout/core.gds layout/body.py cells/core.spice cells/driver.spice cells/rcnet.spice
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/body.py build/extracted/core.spice $@

@@ -25,9 +25,11 @@ proc paint_rect {layer x0 y0 x1 y1} {
 }
 
 proc port_label {name layer x0 y0 x1 y1} {
+    global ports
     paint_rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+    dict set ports $name [list $layer $x0 $y0 $x1 $y1]
 }
 
 proc cell_bbox {name} {
@@ -66,6 +68,7 @@ proc nmos_switch {name cx cy} {
     place_device $name sky130_fd_pr__nfet_01v8 [expr {$cx - 1.055}] [expr {$cy - 1.395}] {w 1 l 0.15 botc 0 viagb 100}
 }
 
+set ports {}
 load rcnet -force
 box 0 0 0 0
 
@@ -161,6 +164,20 @@ paint_rect m1 [expr {$cx - 0.3}] [expr {$cy - 1.245}] [expr {$cx + 1.65}] [expr 
 port_label CLR m1 [expr {$cx - 0.15}] [expr {$cy + 0.5}] [expr {$cx + 0.15}] [expr {$cy + 2.5}]
 
 save rcnet
+set rcnet_ports $ports
+set ports {}
+
+# core: rcnet, the driver at the line ends, every core port labelled again on top
+load core -force
+box 0 0 0 0
+getcell rcnet
+foreach name {VSS RC CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7} {
+    port_label $name {*}[dict get $rcnet_ports $name]
+}
+
+save core
 writeall force
+gds write core.gds
+load rcnet
 gds write rcnet.gds
 quit -noprompt
