@@ -49,5 +49,5 @@ build/layout/core.gds: layout/core.tcl
 extracted: build/body/core.spice
 
 build/body/core.spice: build/layout/core.gds layout/body.py cells/core.spice cells/driver.spice cells/rcnet.spice
-	signoff extract signoff/core.toml core
+	signoff extract -D body= signoff/core.toml core
 	$(PYTHON) layout/body.py build/extracted/core.spice $@
