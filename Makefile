@@ -51,3 +51,9 @@ extracted: build/body/core.spice
 build/body/core.spice: build/layout/core.gds layout/body.py cells/core.spice cells/driver.spice cells/rcnet.spice
 	signoff extract -D body= signoff/core.toml core
 	$(PYTHON) layout/body.py build/extracted/core.spice $@
+
+# picture of the drawn core for the documents
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+doc/core_layout.png: build/layout/core.gds layout/snapshot.py
+	$(KLAYOUT_PYTHON) layout/snapshot.py build/layout/core.gds $@ --width 1000

@@ -14,6 +14,68 @@ Trim ends
    corner 5.9 to 6.1% and the fast corner 5.6% inside the trim ends in both modes (``tau`` bench at codes 0 and 255,
    schematic).
 
+Layout
+------
+
+The core is drawn by ``layout/core.tcl`` from the PDK's Magic generators (``make layout``). The 44 line devices
+stand side by side at a 1 um pitch and are joined alternately at their top and bottom heads, with the RC tap on the
+bottom jumper after the fourth device. The base capacitor (2 x 2 squares, side ``base_side``) and the eight trim
+groups hang from one metal4 bus that carries RC. Each trim group is one generator array whose bottom plates are
+joined by a metal3 sheet and reach their switch on a row below. The clear switch sits beside the tap. The driver is
+drawn from a device table at the two line ends, one row per leg, with a metal2 track for every net above the row
+and the body ties below it (``doc/core_layout.png``, made by ``make doc/core_layout.png``).
+
+``make extracted`` runs ``signoff extract`` with Magic's own netlist and adds the line's body capacitance with
+``layout/body.py``. At each device end it places half of the perimeter part and of the sliver between the drawn
+0.35 um and the model's weff, with ``sw_fox_poly_cap`` as the multiplier ``m`` because sign-off reads a capacitor's
+value only as a plain number.
+
+.. list-table:: Drawn core, commit of this section, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - DRC (KLayout deck and Magic's full rules), LVS
+     - clean
+     - ``signoff run signoff/core.toml --only drc,lvs,pex``
+   * - Core bounding box
+     - 39,868 um²
+     - same
+   * - Line capacitance to substrate on the slow path
+     - 53.8 fF (12.7 fF in the model, 41.2 fF added), 14.5% over the 47 fF hand figure
+     - ``pytest tests/test_extract.py`` on ``build/body/core.spice``
+   * - Trim step between neighbouring codes
+     - 22.3 to 31.5 fF, every step positive
+     - ``build/extracted/core.spice``, MIM units at 2 fF/um² and 0.19 fF/um
+   * - Coupling from the planted gate wire to RC
+     - 13.1 fF (none without the fault)
+     - ``make extracted`` on a copy with ``tests/faults/gate_along_rc.patch``
+
+Removing the body capacitance from ``cells/rcnet.spice`` moved tau_ns of the ``tau`` bench at tt from 307.11 ns to
+305.73 ns (``signoff sim signoff/bourdac.toml tau --corner tt``, schematic).
+
+Generated cells read back at twice their size
+   A second Magic run in the same folder read the generated cells of the first run back with a scale factor of 2, and
+   every placement came out wrong. ``make layout`` empties ``build/layout`` first.
+
+Kit generators broken by a drawing procedure
+   A drawing procedure named ``switch`` replaced Tcl's own ``switch``, which the kit's generators use, and the first
+   device failed to draw. Every procedure of the script now has a two-word name.
+
+MIM plate spacing at the tap
+   The via stack that takes RC down to the bus first sat 1.07 um from the base capacitor's bottom plate and 1.3 um
+   from its MIM layer, against 1.2 um (capm.2b_a) and 1.34 um (capm.11). The stack was moved 1.25 um up and the bus
+   widened to 2.6 um to meet it.
+
+Metal1 area of the lower gate pad
+   The generator's lower gate contact of a 1 um switch carries 0.067 um² of metal1, under the 0.083 um² of met1.6.
+   The trim and clear switches are drawn without it, and the driver widens its lower pads to 0.6 um.
+
+Ground joined only through the substrate
+   LVS first found the clear switch's source joined to VSS only through the substrate, because the metal3 link from the
+   rail ended 0.6 um short of the base's bottom plate. The link now overlaps the plate by 0.5 um.
+
 Bias
 ----
 

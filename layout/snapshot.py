@@ -34,11 +34,12 @@ def render(gds, png, width, box=None):
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
     if box:
-        view.zoom_box(db.DBox(*box))
+        area = db.DBox(*box)
     else:
-        view.zoom_fit()
-    bbox = view.box()
-    height = max(1, round(width * bbox.height() / bbox.width()))
+        area = view.cellview(0).layout().top_cell().dbbox().enlarged(4.0, 4.0)
+    height = max(1, round(width * area.height() / area.width()))
+    view.resize(width, height)
+    view.zoom_box(area)
     view.save_image(png, width, height)
 
 
