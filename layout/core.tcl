@@ -1,13 +1,11 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# writes build/layout/{rcnet,core}.gds and the .mag cells they come from
-
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+# run by make layout, which starts magic in the project's root
+cd build/layout
 snap internal
 
 # sizes
 set base_side 29.0
+set base_columns 2
+set base_rows 2
 set unit_side 3.05
 set line_l 7.07
 set sections 11
@@ -73,14 +71,14 @@ load rcnet -force
 box 0 0 0 0
 
 # capacitor arrays, top edges on one line
-set unit_pitch [expr {$unit_side + 3.06}]
 set array_bottom 7.0
-set top [expr {$array_bottom + 16 * ($unit_side + 1.6)}]
+set tallest [tcl::mathfunc::max {*}[lmap group $groups {lindex $group 2}]]
+set top [expr {$array_bottom + $tallest * ($unit_side + 1.6)}]
 set gap 3.0
 
-set base [place_device cbase sky130_fd_pr__cap_mim_m3_1 0 $top [list w $base_side l $base_side nx 2 ny 2 bconnect 0] ul]
-lassign $base left bottom right
-paint_rect m3 $left $bottom $right [expr {$top - 0.6}]
+set base [place_device cbase sky130_fd_pr__cap_mim_m3_1 0 $top [list w $base_side l $base_side nx $base_columns ny $base_rows bconnect 0] ul]
+lassign $base left base_bottom right
+paint_rect m3 $left $base_bottom $right [expr {$top - 0.6}]
 
 set x [expr {$right + 2 * $gap}]
 set trim_x {}
@@ -122,7 +120,7 @@ foreach entry $trim_x {
 
 # base bottom plate down to the rail
 via_stack 10.5 0.4 3
-paint_rect m3 10.25 0.15 10.75 [expr {$top + 0.5 - 2 * ($base_side + 1.6)}]
+paint_rect m3 10.25 0.15 10.75 [expr {$base_bottom + 0.5}]
 
 # line: vertical devices joined alternately at the top and the bottom
 set line_x 20.0
