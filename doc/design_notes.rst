@@ -23,14 +23,16 @@ bottom jumper after the fourth device. The base capacitor (2 x 2 squares, side `
 groups hang from one metal4 bus that carries RC. Each trim group is one generator array whose bottom plates are
 joined by a metal3 sheet and reach their switch on a row below. The clear switch sits beside the tap. The driver is
 drawn from a device table at the two line ends, one row per leg, with a metal2 track for every net above the row
-and the body ties below it (``doc/core_layout.png``, made by ``make doc/core_layout.png``).
+and the body ties below it (``doc/core_layout.png``, made by ``make doc/core_layout.png``). A changed driver is
+redrawn by editing the table and the row's list of nets. C can be raised through ``base_side`` up to the
+generator's 30 um, beyond that through ``base_columns`` and ``base_rows``.
 
 ``make extracted`` runs ``signoff extract`` with Magic's own netlist and adds the line's body capacitance with
 ``layout/body.py``. At each device end it places half of the perimeter part and of the sliver between the drawn
 0.35 um and the model's weff, with ``sw_fox_poly_cap`` as the multiplier ``m`` because sign-off reads a capacitor's
 value only as a plain number.
 
-.. list-table:: Drawn core, commit of this section, extracted
+.. list-table:: Drawn core with the driver of ``cells/driver.spice`` before its repair (extracted)
    :header-rows: 1
 
    * - Figure
