@@ -1,11 +1,4 @@
-"""Add the poly line's body capacitance to a Magic extraction of the core.
-
-The kit's res_high_po model carries the area part of the capacitance to
-substrate (over weff x (l + 2.08 um), half at each device end) and Magic
-extracts only the heads. This adds, at the same device ends, the perimeter
-part and the sliver between the drawn width and weff, both scaled by the
-kit's sw_fox_poly_cap so that they follow the cap corners.
-"""
+"""Add the poly line's body capacitance that neither the PDK model nor Magic carries to an extracted netlist."""
 
 import argparse
 import re
@@ -14,7 +7,7 @@ from pathlib import Path
 
 AREA_AF_PER_UM2 = 106.0  # kit's crpf_precision, poly over field oxide
 EDGE_AF_PER_UM = 55.0  # each long edge
-HEAD_UM = 2.08  # the model takes its capacitor over l + 2.08 um
+HEAD_UM = 2.08  # the model takes its area capacitor over l + 2.08 um, half at each end
 LINE = re.compile(r"^sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$", re.IGNORECASE)
 
 
