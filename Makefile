@@ -47,3 +47,30 @@ crossings: synth
 
 clean:
 	rm -rf build
+
+# core layout, drawn by magic in batch from the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/core.gds
+
+# generated cells left from an earlier run are read back at the wrong scale, so the folder starts empty
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/rcnet.gds && test -s $@
+
+# the core's own extraction: magic's netlist plus the poly line's body capacitance
+.PHONY: extracted
+extracted: build/body/core.spice
+
+build/body/core.spice: build/layout/core.gds layout/body.py cells/core.spice cells/driver.spice cells/rcnet.spice
+	signoff extract -D body= signoff/core.toml core
+	$(PYTHON) layout/body.py build/extracted/core.spice $@
+
+# picture of the drawn core for the documents
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+doc/core_layout.png: build/layout/core.gds layout/snapshot.py
+	$(KLAYOUT_PYTHON) layout/snapshot.py build/layout/core.gds $@ --width 1000
