@@ -16,10 +16,10 @@ build/ctrl/ctrl.json: rtl/bourdac_ctrl.sv rtl/synth.tcl
 build/ctrl/ctrl.spice: build/ctrl/ctrl.json bourdac/gates.py
 	$(PYTHON) -m bourdac.gates $< $@ --rename trim_sw=TQ
 
-test:
+test: extracted
 	$(PYTHON) -m pytest -q tests
 
-signoff: synth
+signoff: synth extracted
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		begin=$$(date +%s); signoff run $$config; status=$$?; \
 		echo "$$config took $$(( $$(date +%s) - begin )) s"; [ $$status -eq 0 ] || exit $$status; \

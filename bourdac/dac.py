@@ -55,7 +55,7 @@ def core_frames(codes, mode, trim, start):
 
 
 def core_deck(setting, title, signals, stop, period, saved=("v(rc)", "v(clr)", "i(vref_src)")):
-    lines = setting.head(f"* {title}", "core")
+    lines = setting.head(f"* {title}")
     lines += supplies(setting)
     lines += ["xcore VDD VSS VREF UP_F DN_F UP_S DN_S CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 RC core",
               "xbias VDD VSS IREF bias", "xota VDD VSS RC VOUT VOUT IREF SPEED ota"]
@@ -199,7 +199,7 @@ def top_body(setting):
 def whole_run(setting, mode):
     plan, end = whole_plan(mode, setting.trims)
     name = f"whole_{mode}"
-    lines = setting.head(f"* bourdac whole DAC, {mode} mode, trim {setting.trims[mode]}", "core")
+    lines = setting.head(f"* bourdac whole DAC, {mode} mode, trim {setting.trims[mode]}")
     lines += top_body(setting) + supplies(setting)
     ctrl = next(line.split() for line in lines if line.startswith("xctrl"))
     lines.append(f".probe i(xctrl,{ctrl.index('VDD')})")
