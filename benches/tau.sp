@@ -43,8 +43,12 @@ xbt7 t7_in 0 0 vdd vdd tq7 sky130_fd_sc_hd__buf_2
 
 xcore vdd 0 vref up_f dn_f up_s dn_s clr tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 held core
 
-* buffer input pair and its wiring, as a fixed load
-cload held 0 50f
+* the buffer as the core's load, in its unity-gain use
+vspeed speed_in 0 {vdd*speed}
+xbspeed speed_in 0 0 vdd vdd speed_q sky130_fd_sc_hd__buf_2
+xbias vdd 0 iref bias
+xota vdd 0 held vout vout iref speed_q ota
+cload vout 0 2p
 
 .tran 0.2n {start+2.5*period}
 

@@ -37,4 +37,6 @@ xsu_hold hold kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xsu_release hold vp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a tenth of a mirror unit, so its leakage in the zero state stays below the hold device
 xsu_cap hold VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, holds the node low while VDD ramps
 
+xwires VSS IREF vn vp vr r1 r2 r3 kick hold pull0 pull1 pull2 bias_wires
+
 .ends bias

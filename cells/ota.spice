@@ -9,9 +9,10 @@ xnr4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xnr5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr6 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* nmos pair tail, one unit slow and ten fast
-xntn0 tn IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed unit of the tail
-xntnx0 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nine more units, switched in by SPEED
+* nmos pair tail, two units slow and twenty fast
+xntn0 tn IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed units of the tail, as many as the pmos tail so that the top codes keep the GBW
+xntn1 tn IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx0 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eighteen more units, switched in by SPEED
 xntnx1 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntnx2 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntnx3 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,7 +21,16 @@ xntnx5 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xntnx6 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntnx7 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntnx8 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstn tn SPEED tnx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ speed switch in series with the extra units, off in slow mode
+xntnx9 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx10 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx11 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx12 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx13 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx14 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx15 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx16 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntnx17 tnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstn tn SPEED tnx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed switch in series with the extra units, off in slow mode
 
 * pmos tail and output load bias, x1 or x10
 xnpb0 pb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -64,8 +74,10 @@ xpl5 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 xpl6 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpl7 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpf0 pf pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ folding sources, l=20 to keep their noise and offset share small
-xfs00 fs pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfs00 fs pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two units each, the nmos tail current
+xfs01 fs pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfo00 fo pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfo01 fo pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpg gc gc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the fixed branch
 xpx0 OUT gc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed second-stage pull-up, five units
 xpx1 OUT gc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,9 +105,11 @@ xm4 o1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.
 xo0 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common source, l=1 for gain at a few uA
 
 * miller compensation with nulling resistor
-xrzf o1 z1 VSS sky130_fd_pr__res_high_po w=0.35 l=18 $ about 17 kohm, the fast-mode zero resistor
-xrzs z1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ about 120 kohm more in slow mode, where the second-stage gm is a tenth
+xrzf o1 z1 VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ about 17 kohm, the fast-mode zero resistor
+xrzs z1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ about 120 kohm more in slow mode, where the second-stage gm is a tenth
 xsz z1 SPEED cz VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the slow-mode part of the resistor when SPEED is high
-xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pF, for 60 deg with margin at the fast corner where both pairs conduct; GBW is then 0.53 MHz at tt
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ about 1.6 pF, for 60 deg with margin at the fast corner where both pairs conduct; GBW is then 0.53 MHz at tt
+
+xwires VSS IREF tn tnx pb pbx pf pfx gc tp fs fo s1 o1 z1 cz INP INN OUT ota_wires
 
 .ends ota
