@@ -1,7 +1,7 @@
 .subckt ota VDD VSS INP INN OUT IREF SPEED
 
 * bias input, seven diode units for the doubled reference
-xnr0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven units of l=4 set about 40 nA a unit
+xnr0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven units of l=4 share twice the reference, about 20 nA a unit
 xnr1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,11 +73,16 @@ xpl4 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 xpl5 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpl6 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpl7 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpf0 pf pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ folding sources, l=20 to keep their noise and offset share small
-xfs00 fs pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two units each, the nmos tail current
-xfs01 fs pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfo00 fo pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfo01 fo pf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpf0 pf pf pfm VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ folding sources as two l=20 in series, 67 um2 a unit, to keep their offset share small at code 8
+xpf1 pfm pf VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfs00 fs pf fsm VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two units each, the nmos tail current
+xfs01 fs pf fsm VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfs10 fsm pf VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfs11 fsm pf VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfo00 fo pf fom VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfo01 fo pf fom VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfo10 fom pf VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfo11 fom pf VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xpg gc gc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the fixed branch
 xpx0 OUT gc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed second-stage pull-up, five units
 xpx1 OUT gc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -105,11 +110,11 @@ xm4 o1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.
 xo0 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common source, l=1 for gain at a few uA
 
 * miller compensation with nulling resistor
-xrzf o1 z1 VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ about 17 kohm, the fast-mode zero resistor
-xrzs z1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ about 120 kohm more in slow mode, where the second-stage gm is a tenth
+xrzf o1 z1 VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ about 85 kohm, well above 1/gm of the second stage in fast mode, which moves the zero into the left half-plane near the output pole
+xrzs z1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ about 340 kohm more in slow mode, where the second-stage gm is a sixth; the same poly as the bias resistor, so the zero tracks 1/gm over the corners
 xsz z1 SPEED cz VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the slow-mode part of the resistor when SPEED is high
-xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ about 1.6 pF, for 60 deg with margin at the fast corner where both pairs conduct; GBW is then 0.53 MHz at tt
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ about 0.9 pF, the least that keeps the phase margin at the fast corner where both pairs conduct
 
-xwires VSS IREF tn tnx pb pbx pf pfx gc tp fs fo s1 o1 z1 cz INP INN OUT ota_wires
+xwires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT ota_wires
 
 .ends ota

@@ -5,7 +5,7 @@
 * body capacitance (55 aF/um on each long edge), which the kit's model leaves out,
 * half at each end.
 
-.subckt ota_wires VSS IREF tn tnx pb pbx pf pfx gc tp fs fo s1 o1 z1 cz INP INN OUT
+.subckt ota_wires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT
 
 * gate buses
 cIREF IREF VSS 12f
@@ -24,6 +24,9 @@ ctn tn VSS 2f
 ctp tp VSS 2f
 cfs fs VSS 2f
 cfo fo VSS 2f
+cpfm pfm VSS 2f
+cfsm fsm VSS 2f
+cfom fom VSS 2f
 cINP INP VSS 3f
 cINN INN VSS 3f
 cOUT OUT VSS 4f
