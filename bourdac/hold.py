@@ -17,25 +17,32 @@ CHANGE_IDLE = 2e-6
 
 
 def merged(first, second, when):
-    """The first frames' signals followed by the second's, which start at `when`; a trim switch keeps its level until it next changes."""
+    """The first frames' signals followed by the second's, which start at `when`; the trim switches take their new levels at the second frames' first change."""
     signals = {signal.name: signal for signal in first}
+    times = sorted({time for signal in second for time, _ in signal.changes[1:]})
     for signal in second:
         own = signals.get(signal.name)
         if own is None:
             raise ValueError(f"{signal.name} is not driven by the first frames")
-        start, level = signal.changes[0]
+        if times and times[0] < when:
+            raise ValueError(f"{signal.name} changes at {times[0]:g} s, before the second frames start at {when:g} s")
         if not signal.name.startswith("TQ"):
-            own.at(max(start, when), level)
-        for time, level in signal.changes[1:]:
-            if time < when:
-                raise ValueError(f"{signal.name} changes at {time:g} s, before the second frames start at {when:g} s")
-            own.at(time, level)
+            own.at(max(signal.changes[0][0], when), signal.changes[0][1])
+        for time in times:
+            own.at(time, signal.level(time))
     return list(signals.values())
 
 
 def settled(waves, end, vref):
-    """Time after end from which VOUT - V(rc) stays within a tenth of an LSB of its final value."""
-    return measure.settled_at(waves["time"], waves["vout"], waves["rc"], end, BAND_LSB * vref / 2 ** measure.BITS) - end
+    """Time after end from which VOUT - V(rc) stays within a tenth of an LSB of its final value.
+
+    The final value is the last sample, so a settling time in the last fifth of the run is refused as not settled.
+    """
+    time = waves["time"]
+    settle = measure.settled_at(time, waves["vout"], waves["rc"], end, BAND_LSB * vref / 2 ** measure.BITS) - end
+    if settle > 0.8 * (time[-1] - end):
+        raise measure.MeasurementError(f"VOUT has not settled well before the end of the run ({1e6 * settle:.3g} us after the frame)")
+    return settle
 
 
 def drifts(waves, start, window, vref):
