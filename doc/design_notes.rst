@@ -25,14 +25,50 @@ Bias stuck at zero current at the slow corner
    low through a w=8 sense device. The first version of that sense device (w=2 l=1) lost to the pull-up and raised
    the reference from 140 to 227 nA at tt. With the sizes in ``cells/bias.spice`` the ``startup`` bench settles
    within 2.1 µs at every corner and the output to the buffer is 139 nA at tt. Each reference branch therefore
-   carries about 70 nA, below the 100 to 200 nA that the sizing budget planned. No row depends on it, and the buffer
-   meets its rows on this current.
+   carries about 70 nA, below the 100 to 200 nA that the sizing budget planned.
 
 Start-up pull-up drawing current
    The three series 0.42/20 PMOS that hold the kick node high are fully on at every supply, so they draw about
    180 nA at tt while the core runs (the bias cell takes 460 nA from VDD in an operating point at tt, against the
    280 nA of its two branches). That is about 0.3 µW, inside both power rows, but above the 0.7 µW bias line of the
-   power budget together with the branches. A pull-up that turns off once the core runs is still to be designed.
+   power budget together with the branches. The pull-up is now part of a latch (next entries) and draws no current
+   once the core runs.
+
+Latch started in its off state
+   The pull-up was first gated by a hold node that a mirror copy of the core current (gate on vp) pulls high and that
+   the kick node pulls low. On a 10 µs ramp at tt the ``startup`` bench ended at 0.004 nA into the buffer. In the zero
+   state vp lags VDD by about 0.42 V, so the mirror copy charged the hold node while nothing pulled it down, and the
+   node rose with VDD during the ramp. The hold node now has a 7 x 7 µm MIM capacitor to VSS,
+   only one small device (0.42/1) of the pull-up is gated by it, and the mirror copy is a tenth of a unit.
+
+Gated pull-up stronger than the sense device
+   With the small gated device in place of one of the three 0.42/20 devices, the pull-up was stronger than the sense
+   device at tt. The kick node stayed at 1.02 V, the output rose to 157 nA and the bias took 638 nA from VDD
+   (``startup`` bench, schematic). The three 0.42/20 devices are back in series with the gated one.
+
+Start-up rows
+   The ``startup`` bench runs on a 10 µs and a 1 ms ramp. The bias output into the buffer is held between 100 and
+   200 nA. Its design value is 140 nA. A beta multiplier in weak inversion gives a current proportional to the
+   thermal voltage over the resistance (±11% for the poly, 0 to 70 C), which moves it by 0.82 to 1.29 times, and
+   the runs below give 0.81 and 1.30 times. The window keeps about 10% beyond that spread, fails a bias left at zero, and fails one that
+   the start-up keeps on (157 and 227 nA in the failures above). With the kick device disconnected the bench reads
+   0.003 nA and 259 mV between VOUT and its input at the slow corner, and both rows fail, while ``bias_startup``
+   still reads 19.6 µs. Results (``signoff sim signoff/bourdac.toml startup --corner tt,slow,fast``, commit
+   b202f50, schematic with estimated wire loads):
+
+   ========  ==============  ===============  ==============  ===============
+   corner    start-up, 10    output current  bias supply     VOUT - VIN
+             µs ramp (µs)    (nA)             current (nA)    (mV)
+   ========  ==============  ===============  ==============  ===============
+   tt        1.41            139.4            278.2           -0.69
+   slow      0.29            113.4            226.5           -0.65
+   fast      2.12            181.0            360.8           -0.76
+   ========  ==============  ===============  ==============  ===============
+
+   The bias supply current equals its two branches plus its output, so the start-up branch is off. The 1 ms ramp gives
+   the same currents. On it the start-up time reads 0 at tt and at the slow corner, since the current is within 2%
+   before VDD crosses 1.62 V, and 70.5 µs at the fast corner, where the current still follows VDD from 1.62 to
+   1.98 V. That is supply dependence, not a late start, and ``bias_startup`` is taken on the 10 µs ramp.
 
 Buffer
 ------
@@ -73,6 +109,66 @@ The narrowest long NMOS at ss and 0 C
    which explains the stalled transients and false operating points met above. No device of that size is left in the
    buffer.
 
+Slow settling at the top codes
+   The hold bench, extended to both modes and both directions, found VOUT settling to 0.1 LSB after BUSY falls in
+   9.61 µs (fast mode) and 81.2 µs (slow mode) for code 255 after code 8 at the slow corner, against 5 and 50 µs.
+   Code 8 after code 255 took 3.57 and 34.1 µs (``signoff sim signoff/bourdac.toml hold --corner slow``, commit
+   0bca7f4, schematic). Above about 0.7 V at 1.62 V the PMOS pair has no headroom, and the NMOS pair alone, with half
+   the PMOS tail current and one unit in slow mode, drives the first stage. Its slew into the Miller capacitor and
+   its GBW at code 255 (0.175 MHz fast, 0.022 MHz slow, ``loop`` bench at the slow corner) set the settling. Three
+   attempts followed, each checked with the ``loop`` bench at every corner, code and mode.
+
+   1. An NMOS tail as large as the PMOS tail (two units slow, twenty fast) with folding sources of twice the current
+      doubled the GBW at code 255 at the slow corner (0.316 and 0.041 MHz), but the phase margin at the fast corner,
+      code 128, fast mode fell to 58.3 deg.
+   2. The zero resistor was raised from about 17 to 42 kohm (fast) and to 284 kohm (slow), above 1/gm of the second
+      stage, so the zero moves into the left half-plane near the output pole. The margin came back to 69.2 deg. A
+      Miller capacitor cut from 28 x 28 to 21 x 21 µm with that resistor gave 52.6 deg.
+   3. With a zero resistor of 90 µm (about 85 kohm) and 360 µm more in slow mode, and the 21 x 21 µm capacitor, the
+      worst margin is 65.9 deg (fast corner, code 128, fast mode) and the GBW at tt, code 128 is 1.20 MHz fast and
+      0.147 MHz slow. The resistor is the same poly as the bias resistor and 1/gm of the second stage follows the
+      bias resistor in weak inversion, so the zero tracks the output pole over the corners. This version is kept.
+
+   Settling after BUSY falls, to 0.1 LSB, from the far code (``signoff sim signoff/bourdac.toml hold --corner
+   tt,slow,fast``, commit b202f50, schematic with estimated wire loads):
+
+   ========  =================  =================  =================  =================
+   corner    fast, 8 after      fast, 255 after    slow, 8 after      slow, 255 after
+             255 (µs)           8 (µs)             255 (µs)           8 (µs)
+   ========  =================  =================  =================  =================
+   tt        2.27               1.90               13.4               2.58
+   slow      2.30               1.69               17.4               12.4
+   fast      2.96               1.03               14.3               0
+   ========  =================  =================  =================  =================
+
+   A zero means that VOUT already followed V(rc) within the band when BUSY fell. Buffer and bias draw 3.61 µA at tt in
+   fast mode and 0.733 µA in slow mode (``loop`` bench at code 128, operating point). With the new bias, the first
+   cut's buffer gave 3.22 and 0.69 µA on the same bench, and its start-up pull-up added 0.18 µA to both.
+
+Offset at code 8 raised by the folding current
+   The folding sources of attempt 1 carry twice the current at the same area, and at code 8, where only the PMOS pair
+   conducts, their current mismatch goes straight to the output. The offset sigma in slow mode at code 8 rose to
+   4.97 mV over 30 samples at tt (limit 4 mV). Each folding source unit is now two 1.68/20 devices in series, four
+   times the area, which gives 2.93 mV there and 1.49 to 2.93 mV over the six cases of the ``offset`` bench (commit
+   b202f50, schematic).
+
+Input capacitance against the input level
+   The ``cin`` bench places one bias and buffer at each of 25 input levels from 0 to 1.2 V, in unity gain into 2 pF,
+   and takes the input capacitance at 10 kHz (below the slow-mode loop bandwidth) and 1 MHz (above the fast-mode one).
+   From 50 mV to 1.2 V it changes by at most 38.7 fF at tt and 43.1 fF at the fast corner, both in fast mode, and by
+   28.5 to 31.2 fF in slow mode (``signoff sim signoff/bourdac.toml cin --corner tt,slow,fast``, commit b202f50,
+   schematic with estimated wire loads). At 0 V the output stage saturates and the loop no longer bootstraps the input
+   pairs, so over 0 to 1.2 V the 10 kHz change reaches 171 fF at tt and 177 fF at the fast corner in fast mode. The first cut measured about the
+   same (37 fF from 50 mV, tt, fast mode, before the wire loads). Against the 45 fF that the RC node has for every
+   voltage-dependent capacitance, switch junctions included, the buffer alone leaves little. The bench DNL with this
+   buffer has not been run.
+
+Wire loads
+   Buffer and bias are simulated with the estimated wire loads of ``cells/ota_wires.spice`` and
+   ``cells/bias_wires.spice``: metal at 0.05 fF/µm over a guessed route length (2 to 4 fF for a local node, 5 to
+   12 fF for a gate bus along a row of mirror units) and the perimeter part of the poly body capacitance of the zero
+   and degeneration resistors, which the kit's model leaves out. They moved the worst phase margin from 66.7 to
+   66.2 deg.
 Logic
 -----
 
