@@ -47,17 +47,17 @@ Gated pull-up stronger than the sense device
    (``startup`` bench, schematic). The three 0.42/20 devices are back in series with the gated one.
 
 Start-up rows
-   The ``startup`` bench runs on a 10 µs and a 1 ms ramp. The bias output into the buffer is held between 100 and
-   200 nA. Its design value is 140 nA. A beta multiplier in weak inversion gives a current proportional to the
-   thermal voltage over the resistance (±11% for the poly, 0 to 70 C), which moves it by 0.82 to 1.29 times, and
-   the runs below give 0.81 and 1.30 times. The window keeps about 10% beyond that spread, fails a bias left at zero, and fails one that
-   the start-up keeps on (157 and 227 nA in the failures above). With the kick device disconnected the bench reads
-   0.003 nA and 259 mV between VOUT and its input at the slow corner, and both rows fail, while ``bias_startup``
-   still reads 19.6 µs. Results (``signoff sim signoff/bourdac.toml startup --corner tt,slow,fast``, commit
-   b202f50, schematic with estimated wire loads):
+   The ``startup`` bench runs on a 10 µs and a 1 ms ramp. The bias output into the buffer is held between 100 and 200
+   nA. Its design value is 140 nA. A beta multiplier in weak inversion gives a current proportional to the thermal
+   voltage over the resistance (±11% for the poly, 0 to 70 C), which moves it by 0.82 to 1.29 times, and the runs
+   below give 0.81 and 1.30 times. The window keeps about 10% beyond that spread, fails a bias left at zero, and
+   fails one that the start-up keeps on (157 and 227 nA in the failures above). With the kick device disconnected the
+   bench reads 0.003 nA and 259 mV between VOUT and its input at the slow corner, and both rows fail, while
+   ``bias_startup`` still reads 19.6 µs. Results (``signoff sim signoff/bourdac.toml startup --corner tt,slow,fast``,
+   commit b202f50, schematic with estimated wire loads):
 
    ========  ==============  ===============  ==============  ===============
-   corner    start-up, 10    output current  bias supply     VOUT - VIN
+   corner    start-up, 10    output current   bias supply     VOUT - VIN
              µs ramp (µs)    (nA)             current (nA)    (mV)
    ========  ==============  ===============  ==============  ===============
    tt        1.41            139.4            278.2           -0.69
@@ -158,10 +158,10 @@ Input capacitance against the input level
    From 50 mV to 1.2 V it changes by at most 38.7 fF at tt and 43.1 fF at the fast corner, both in fast mode, and by
    28.5 to 31.2 fF in slow mode (``signoff sim signoff/bourdac.toml cin --corner tt,slow,fast``, commit b202f50,
    schematic with estimated wire loads). At 0 V the output stage saturates and the loop no longer bootstraps the input
-   pairs, so over 0 to 1.2 V the 10 kHz change reaches 171 fF at tt and 177 fF at the fast corner in fast mode. The first cut measured about the
-   same (37 fF from 50 mV, tt, fast mode, before the wire loads). Against the 45 fF that the RC node has for every
-   voltage-dependent capacitance, switch junctions included, the buffer alone leaves little. The bench DNL with this
-   buffer has not been run.
+   pairs, so over 0 to 1.2 V the 10 kHz change reaches 171 fF at tt and 177 fF at the fast corner in fast mode. The
+   first cut measured about the same (37 fF from 50 mV, tt, fast mode, before the wire loads). Against the 45 fF that
+   the RC node has for every voltage-dependent capacitance, switch junctions included, the buffer alone leaves
+   little. The bench DNL with this buffer has not been run.
 
 Wire loads
    Buffer and bias are simulated with the estimated wire loads of ``cells/ota_wires.spice`` and
@@ -169,6 +169,7 @@ Wire loads
    12 fF for a gate bus along a row of mirror units) and the perimeter part of the poly body capacitance of the zero
    and degeneration resistors, which the kit's model leaves out. They moved the worst phase margin from 66.7 to
    66.2 deg.
+
 Logic
 -----
 
