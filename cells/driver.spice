@@ -1,60 +1,88 @@
-.subckt driver VDD VSS VREF UP_F DN_F UP_S DN_S LEG_F LEG_S
+.subckt driver VDD VSS VREF UP_F DN_F UP_S DN_S CLR LEG_F LEG_S
+
+* well supply, max(vdd, vref)
+xpw1 vmax VDD VREF vmax sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the pmos gate stages from vref while vdd is down
+xpw2 vmax VREF VDD vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only 0.42 v of drive at the slow corner
+xcw vmax VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, so one fast-leg gate edge droops vmax by about 0.1 v
 
 * fast leg
-xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xnf0 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf1 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf2 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf3 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf4 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf5 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf6 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf7 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf8 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf9 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf10 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf11 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf12 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf13 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf14 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf15 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf16 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf17 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf18 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf19 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xnf20 LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.18 nf=18 ad=1.096 as=1.218 pd=12.78 ps=14.2
 
-* pmos gate, vdd swing
-xnfa upf1 UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfa upf1 UP_F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnfb upf2 upf1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfb upf2 upf1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnfc gpf upf2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpfc gpf upf2 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* fast leg dummies, switched after the leg is off
+xpfd LEG_F gpfd LEG_F VREF sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xnfd LEG_F gnfd LEG_F VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* nmos gate, vref swing
-xnfn1 dnf1 DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfn1 dnf1 DN_F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnfn2 gnf dnf1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpfn2 gnf dnf1 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fast pmos gate
+xnfu0 upfb UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfu0 upfb UP_F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfu1 ponf upfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfu2 ponf DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfu3 ponf CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfu1 ponf1 upfb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xpfu2 ponf2 DN_F ponf1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xpfu3 ponf CLR ponf2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xnfu4 ponfb ponf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpfu4 ponfb ponf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnfu5 ponfs ponfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpfu5 ponfs ponfb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnfu6 gpf ponfs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpfu6 gpf ponfs vmax vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xnfu7 gpfd gpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfu7 gpfd gpf vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fast nmos gate
+xnfd0 dnfb DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfd0 dnfb DN_F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfd1 nonf dnfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfd2 nonf UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfd1 nonf1 dnfb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xpfd2 nonf UP_F nonf1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xnfd3 nonfb nonf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfd3 nonfb nonf VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfd4 gnf nonfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpfd4 gnf nonfb VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnfd5 gnfd gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfd5 gnfd gnf VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow leg
-xps LEG_S gps VREF VREF sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xns0 LEG_S gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xns1 LEG_S gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xps LEG_S gps VREF VREF sky130_fd_pr__pfet_01v8 w=3.9 l=0.18 ad=1.131 as=1.131 pd=8.38 ps=8.38
+xns LEG_S gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 
-* pmos gate, vdd swing
-xnsa ups1 UP_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsa ups1 UP_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnsb ups2 ups1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsb ups2 ups1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnsc gps ups2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpsc gps ups2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* slow leg dummies
+xpsd LEG_S gpsd LEG_S VREF sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsd LEG_S gnsd LEG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nmos gate, vref swing
-xnsn1 dns1 DN_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsn1 dns1 DN_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnsn2 gns dns1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsn2 gns dns1 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* slow pmos gate
+xnsu0 upsb UP_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsu0 upsb UP_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsu1 pons upsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsu2 pons DN_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsu3 pons CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsu1 pons1 upsb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xpsu2 pons2 DN_S pons1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xpsu3 pons CLR pons2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xnsu4 ponsb pons VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsu4 ponsb pons VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsu5 ponss ponsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsu5 ponss ponsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsu6 gps ponss VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpsu6 gps ponss vmax vmax sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsu7 gpsd gps VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsu7 gpsd gps vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slow nmos gate
+xnsd0 dnsb DN_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsd0 dnsb DN_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsd1 nons dnsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsd2 nons UP_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsd1 nons1 dnsb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xpsd2 nons UP_S nons1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xnsd3 nonsb nons VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsd3 nonsb nons VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsd4 gns nonsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsd4 gns nonsb VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsd5 gnsd gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsd5 gnsd gns VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends driver
