@@ -1,57 +1,57 @@
 .subckt driver VDD VSS VREF UP_F DN_F UP_S DN_S CLR LEG_F LEG_S
 
 * well supply, max(vdd, vref)
-xpw1 vmax VDD VREF vmax sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the pmos gate stages from vref while vdd is down
+xpw1 vmax VDD VREF vmax sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pmos gates at vref while vdd is down
 xpw2 vmax VREF VDD vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only 0.42 v of drive at the slow corner
-xcw vmax VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, so one fast-leg gate edge droops vmax by about 0.1 v
+xcw vmax VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, so a fast-leg gate edge droops vmax by about 0.1 v
 
 * fast leg
-xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.18 nf=18 ad=1.096 as=1.218 pd=12.78 ps=14.2
+xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ about 1% of 32 kohm; l=0.18 cuts its off current at zero gate drive by 200 for the supply order
+xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.18 nf=18 ad=1.096 as=1.218 pd=12.78 ps=14.2 $ within 20% of the pmos at every corner; l=0.18 for hold leakage
 
 * fast leg dummies, switched after the leg is off
-xpfd LEG_F gpfd LEG_F VREF sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xnfd LEG_F gnfd LEG_F VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpfdum LEG_F gpfdum LEG_F VREF sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 0.4 of the leg, set on the release bench
+xnfdum LEG_F gnfdum LEG_F VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.2 of the leg, since most of its channel leaves to vss
 
 * fast pmos gate
 xnfu0 upfb UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfu0 upfb UP_F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnfu1 ponf upfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfu2 ponf DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfu3 ponf CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfu1 ponf1 upfb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xnfu2 ponf DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ interlock with the nmos
+xnfu3 ponf CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ interlock with the clear switch
+xpfu1 ponf1 upfb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16 $ three in series
 xpfu2 ponf2 DN_F ponf1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
 xpfu3 ponf CLR ponf2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
 xnfu4 ponfb ponf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpfu4 ponfb ponf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnfu5 ponfs ponfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnfu5 ponfs ponfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of three into the last stage
 xpfu5 ponfs ponfb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnfu6 gpf ponfs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpfu6 gpf ponfs vmax vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xnfu7 gpfd gpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfu7 gpfd gpf vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfu6 gpf ponfs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ last stage on vmax, so a 0 from an unpowered vdd side leaves the leg off
+xpfu6 gpf ponfs vmax vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sharp release edge, so the leg stops within 0.1 ns of its data edge
+xnfu7 gpfdum gpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the dummy edge trails the release
+xpfu7 gpfdum gpf vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * fast nmos gate
 xnfd0 dnfb DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfd0 dnfb DN_F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnfd1 nonf dnfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfd2 nonf UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfd2 nonf UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ interlock with the pmos
 xpfd1 nonf1 dnfb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
 xpfd2 nonf UP_F nonf1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
-xnfd3 nonfb nonf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfd3 nonfb nonf VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnfd4 gnf nonfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnfd3 nonfb nonf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two stages on vref, so a 0 from an unpowered vdd side gives 0
+xpfd3 nonfb nonf VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only 1.2 v of drive, widened until the release timing met 0.1 ns
+xnfd4 gnf nonfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ release edge, sized with xpfd3
 xpfd4 gnf nonfb VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnfd5 gnfd gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfd5 gnfd gnf VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfd5 gnfdum gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the dummy edge trails the release
+xpfd5 gnfdum gnf VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow leg
-xps LEG_S gps VREF VREF sky130_fd_pr__pfet_01v8 w=3.9 l=0.18 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xns LEG_S gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xps LEG_S gps VREF VREF sky130_fd_pr__pfet_01v8 w=3.9 l=0.18 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ about 1% of 320 kohm, l=0.18 as in the fast leg
+xns LEG_S gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ within 20% of the pmos at every corner
 
 * slow leg dummies
-xpsd LEG_S gpsd LEG_S VREF sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsd LEG_S gnsd LEG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsdum LEG_S gpsdum LEG_S VREF sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the leg
+xnsdum LEG_S gnsdum LEG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the narrowest device, half the leg
 
 * slow pmos gate
 xnsu0 upsb UP_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,8 +68,8 @@ xnsu5 ponss ponsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xpsu5 ponss ponsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsu6 gps ponss VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xpsu6 gps ponss vmax vmax sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xnsu7 gpsd gps VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsu7 gpsd gps vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsu7 gpsdum gps VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsu7 gpsdum gps vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow nmos gate
 xnsd0 dnsb DN_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,7 +82,7 @@ xnsd3 nonsb nons VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpsd3 nonsb nons VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsd4 gns nonsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsd4 gns nonsb VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnsd5 gnsd gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsd5 gnsd gns VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsd5 gnsdum gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsd5 gnsdum gns VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends driver
