@@ -9,9 +9,9 @@ xcw vmax VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, so a fast-leg gate e
 xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ about 1% of 32 kohm; l=0.18 cuts its off current at zero gate drive by 200 for the supply order
 xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.18 nf=18 ad=1.096 as=1.218 pd=12.78 ps=14.2 $ within 20% of the pmos at every corner; l=0.18 for hold leakage
 
-* fast leg dummies, switched after the leg is off
-xpfdum LEG_F gpfdum LEG_F VREF sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 0.4 of the leg, set on the release bench
-xnfdum LEG_F gnfdum LEG_F VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.2 of the leg, since most of its channel leaves to vss
+* fast leg release compensation, switched after the leg is off
+xcpf LEG_F gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.1 $ takes back the pmos release charge with a vref step, adding far less leg capacitance than a pmos dummy
+xnfdum LEG_F gnfdum LEG_F VSS sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 0.4 of the leg, since most of its channel leaves to vss
 
 * fast pmos gate
 xnfu0 upfb UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,8 +28,8 @@ xnfu5 ponfs ponfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xpfu5 ponfs ponfb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnfu6 gpf ponfs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ last stage on vmax, so a 0 from an unpowered vdd side leaves the leg off
 xpfu6 gpf ponfs vmax vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sharp release edge, so the leg stops within 0.1 ns of its data edge
-xnfu7 gpfdum gpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the dummy edge trails the release
-xpfu7 gpfdum gpf vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfu7 gpfc gpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the compensation edge trails the release
+xpfu7 gpfc gpf VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * fast nmos gate
 xnfd0 dnfb DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

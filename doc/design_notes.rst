@@ -14,6 +14,88 @@ Trim ends
    corner 5.9 to 6.1% and the fast corner 5.6% inside the trim ends in both modes (``tau`` bench at codes 0 and 255,
    schematic).
 
+Driver
+------
+
+Each leg is one pmos from VREF and one nmos to VSS, both at l=0.18. The pmos gate is made by a NOR of the inverted UP,
+DN and CLR in the VDD domain, two buffer stages and a last inverter on ``vmax``, the larger of VDD and VREF from a
+pair of cross-coupled pmos switches with a 0.8 pF MIM capacitor. The nmos gate is a NOR of the inverted DN and UP
+followed by two inverters on VREF. The pmos can therefore conduct only with UP high and DN and CLR low, the nmos only
+with DN high and UP low, and an unpowered VDD side leaves both off.
+
+The charge that a leg's gate edges leave on the leg at release is taken back by an edge that follows the release.
+For the nmos this is an nmos dummy with source and drain on the leg, driven through a minimum inverter from the nmos
+gate. For the fast pmos it is a 2 x 2.1 um MIM capacitor from the leg to a minimum inverter on VREF driven from the
+pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
+
+.. list-table:: Leg devices and their on-resistance, ``release`` bench at tt (schematic)
+   :header-rows: 1
+
+   * - Leg
+     - pmos
+     - nmos
+     - Compensation
+     - Pull-up
+     - Pull-down
+   * - fast
+     - 35/0.18, 7 fingers
+     - 7.56/0.18, 18 fingers
+     - MIM 2 x 2.1 um, nmos dummy 3/0.18
+     - 265 ohm
+     - 262 ohm
+   * - slow
+     - 3.9/0.18
+     - 0.84/0.18, 2 fingers
+     - pmos dummy 2/0.18, nmos dummy 0.42/0.18
+     - 2.38 kohm
+     - 2.36 kohm
+
+Release charge of the first cut
+   At the end of the MSB period the 1.8 V rise of the 32 um pmos gate coupled into the leg, which then had no path
+   but the line into C. V(RC) jumped by +0.23 LSB after code 255 and -0.08 LSB after code 0 in fast mode at tt. With
+   the compensation above and the fast leg at its 1% on-resistance budget, the ``release`` bench gives jumps of at most
+   0.095 LSB and a release step of at most 0.090 LSB in fast mode, and jumps of at most 0.013 LSB and a step of at
+   most 0.017 LSB in slow mode, at the three corners (``signoff sim signoff/bourdac.toml release``, schematic).
+   Over ten mismatch samples at tt the fast release step stays between 0.017 and 0.020 LSB.
+   The fast-mode margins are thin at the fast corner (jump after code 255) and at the slow corner (step), because the
+   MIM's charge follows VREF while the pmos's own charge grows from the slow to the fast corner.
+
+Pmos dummy raised the DNL
+   The fast pmos first had a half-size pmos dummy, 14/0.18, which cancelled its release charge to 0.031 LSB at every
+   corner. Once on, that dummy's channel hangs on the leg, and as the leg relaxes from VREF towards V(RC) after a 1 its
+   charge moves into C. The jump after code 128 rose to +0.39 LSB against +0.19 LSB with the MIM, and the whole DAC's
+   step between neighbouring bench codes reached 0.585 LSB at tt (codes 191 and 192). With the MIM it is 0.398 LSB,
+   the fast code error 0.303 LSB and the fast-mode power 16.7 uW (``dac`` bench at tt, schematic).
+
+Nmos dummy at half size
+   A half-size nmos dummy over-cancelled. When the leg nmos turns off, most of its channel charge leaves through its
+   source to VSS, and the leg sees little more than the overlap charge. The dummy was set on the ``release`` bench.
+
+Multi-finger nfet_01v8 at l=0.18
+   Several l=0.18 nmos geometries stop ngspice during the BSIM4 parameter check at every corner (negative Pclm, u0
+   or Vsat), for example w=4.2 with 10 fingers, w=3.78 with 9, w=1.68 with 4 and w=5 with 5. The driver uses only
+   widths that were seen to run at tt, ss at 0 C and ff at 70 C (0.42 single, 0.84 with 2 fingers, 3 with 3 and 7.56
+   with 18).
+
+Floating trim plates in the first release bench
+   The first ``release`` bench held the trim code fixed, so the unselected trim plates floated. After a clear from
+   1.19 V they were pushed below VSS and then pulled V(RC) up by about 36 nA, which read as a jump of +0.12 LSB after
+   code 0. The bench now closes every trim switch during the clear period, as the sequencer does.
+
+VREF current with VDD down
+   The first cut drew 1.05 mA from VREF with VDD at 0, and 1.45 mA peak over a VDD ramp at the fast corner in the
+   ``supply`` bench with the flops woken in the crowbar state (all five flops high). With the interlocks and the
+   ``vmax`` stage, the current at the fast corner was still 0.23 uA. It was the leg pmos's off current at zero gate
+   drive, which flows while VDD is below VREF plus a threshold, ``vmax`` sits at VREF and the clear switch holds the
+   line at 0. At ff and 70 C that current is 3.9 nA per um at l=0.15 and 17 pA per um at l=0.18, so both leg pmos
+   moved to l=0.18 and were widened for the same on-resistance. The largest VREF current is now 0.062 uA at tt,
+   0.053 uA at the slow corner and 0.047 uA at the fast corner (``supply`` bench, schematic).
+
+Release timing of the nmos gate
+   With a 0.84 um pmos in the first VREF inverter and a 0.5 um pull-down in the second, the nmos gate turned off
+   0.25 ns later than it turned on, against 0.1 ns. Widening those two devices to 2 and 1.5 um brought the MSB period
+   at the nmos gate within 0.055 ns of the clock period and at the pmos gate within 0.038 ns, at the three corners.
+
 Bias
 ----
 
