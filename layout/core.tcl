@@ -166,62 +166,118 @@ set rcnet_ports $ports
 set ports {}
 
 # driver devices as in cells/driver.spice: name, type, w, l, copies, drain, gate, source, body.
-# A multi-finger device is drawn as parallel copies of one finger.
+# A multi-finger device is drawn as parallel copies of one finger. Each row starts with its leg
+# devices next to the line, then a gap for the clear link, then the gate stages.
 set driver_fast {
-    {pf pfet 4 0.15 8 leg_f gpf VREF VREF}
-    {nf nfet 0.42 0.18 21 leg_f gnf VSS VSS}
-    {nfa nfet 0.42 0.15 1 upf1 UP_F VSS VSS}
-    {pfa pfet 0.84 0.15 1 upf1 UP_F VDD VDD}
-    {nfb nfet 2 0.15 1 upf2 upf1 VSS VSS}
-    {pfb pfet 4 0.15 1 upf2 upf1 VDD VDD}
-    {nfc nfet 3 0.15 1 gpf upf2 VSS VSS}
-    {pfc pfet 7 0.15 1 gpf upf2 VDD VDD}
-    {nfn1 nfet 0.42 0.15 1 dnf1 DN_F VSS VSS}
-    {pfn1 pfet 0.84 0.15 1 dnf1 DN_F VDD VDD}
-    {nfn2 nfet 0.5 0.15 1 gnf dnf1 VSS VSS}
-    {pfn2 pfet 3 0.15 1 gnf dnf1 VREF VREF}
+    {nfdum nfet 1.5 0.18 1 leg_f gnfdum leg_f VSS}
+    {nf nfet 0.42 0.18 18 leg_f gnf VSS VSS}
+    {pf pfet 5 0.18 7 leg_f gpf VREF VREF}
+    {pfdum pfet 3.5 0.18 4 leg_f gpfdum leg_f VREF}
+    {gap}
+    {nfu7 nfet 0.42 0.15 1 gpfdum gpf VSS VSS}
+    {pfu7 pfet 0.84 0.15 1 gpfdum gpf vmax vmax}
+    {nfu6 nfet 3 0.15 1 gpf ponfs VSS VSS}
+    {pfu6 pfet 7 0.15 1 gpf ponfs vmax vmax}
+    {nfu5 nfet 1.5 0.15 1 ponfs ponfb VSS VSS}
+    {pfu5 pfet 3 0.15 1 ponfs ponfb VDD VDD}
+    {nfu4 nfet 0.5 0.15 1 ponfb ponf VSS VSS}
+    {pfu4 pfet 1 0.15 1 ponfb ponf VDD VDD}
+    {nfu3 nfet 0.42 0.15 1 ponf CLR VSS VSS}
+    {nfu1 nfet 0.42 0.15 1 VSS upfb ponf VSS}
+    {nfu2 nfet 0.42 0.15 1 ponf DN_F VSS VSS}
+    {pfu3 pfet 1.26 0.15 1 ponf2 CLR ponf VDD}
+    {pfu2 pfet 1.26 0.15 1 ponf1 DN_F ponf2 VDD}
+    {pfu1 pfet 1.26 0.15 1 VDD upfb ponf1 VDD}
+    {nfu0 nfet 0.42 0.15 1 upfb UP_F VSS VSS}
+    {pfu0 pfet 0.84 0.15 1 upfb UP_F VDD VDD}
+    {nfd5 nfet 0.42 0.15 1 gnfdum gnf VSS VSS}
+    {pfd5 pfet 0.84 0.15 1 gnfdum gnf VREF VREF}
+    {nfd4 nfet 1.5 0.15 1 gnf nonfb VSS VSS}
+    {pfd4 pfet 3 0.15 1 gnf nonfb VREF VREF}
+    {nfd3 nfet 0.42 0.15 1 nonfb nonf VSS VSS}
+    {pfd3 pfet 2 0.15 1 nonfb nonf VREF VREF}
+    {nfd1 nfet 0.42 0.15 1 VSS dnfb nonf VSS}
+    {nfd2 nfet 0.42 0.15 1 nonf UP_F VSS VSS}
+    {pfd2 pfet 1.26 0.15 1 nonf1 UP_F nonf VDD}
+    {pfd1 pfet 1.26 0.15 1 VDD dnfb nonf1 VDD}
+    {nfd0 nfet 0.42 0.15 1 dnfb DN_F VSS VSS}
+    {pfd0 pfet 0.84 0.15 1 dnfb DN_F VDD VDD}
+    {pw1 pfet 1 0.15 1 vmax VDD VREF vmax}
+    {pw2 pfet 4 0.15 1 vmax VREF VDD vmax}
 }
 set driver_slow {
-    {ps pfet 3.2 0.15 1 leg_s gps VREF VREF}
+    {nsdum nfet 0.42 0.18 1 leg_s gnsdum leg_s VSS}
     {ns nfet 0.42 0.18 2 leg_s gns VSS VSS}
-    {nsa nfet 0.42 0.15 1 ups1 UP_S VSS VSS}
-    {psa pfet 0.84 0.15 1 ups1 UP_S VDD VDD}
-    {nsb nfet 0.42 0.15 1 ups2 ups1 VSS VSS}
-    {psb pfet 0.84 0.15 1 ups2 ups1 VDD VDD}
-    {nsc nfet 0.6 0.15 1 gps ups2 VSS VSS}
-    {psc pfet 1.2 0.15 1 gps ups2 VDD VDD}
-    {nsn1 nfet 0.42 0.15 1 dns1 DN_S VSS VSS}
-    {psn1 pfet 0.84 0.15 1 dns1 DN_S VDD VDD}
-    {nsn2 nfet 0.42 0.15 1 gns dns1 VSS VSS}
-    {psn2 pfet 0.84 0.15 1 gns dns1 VREF VREF}
+    {ps pfet 3.9 0.18 1 leg_s gps VREF VREF}
+    {psdum pfet 2 0.18 1 leg_s gpsdum leg_s VREF}
+    {gap}
+    {nsu7 nfet 0.42 0.15 1 gpsdum gps VSS VSS}
+    {psu7 pfet 0.84 0.15 1 gpsdum gps vmax vmax}
+    {nsu6 nfet 0.6 0.15 1 gps ponss VSS VSS}
+    {psu6 pfet 1.2 0.15 1 gps ponss vmax vmax}
+    {nsu5 nfet 0.42 0.15 1 ponss ponsb VSS VSS}
+    {psu5 pfet 0.84 0.15 1 ponss ponsb VDD VDD}
+    {nsu4 nfet 0.42 0.15 1 ponsb pons VSS VSS}
+    {psu4 pfet 0.84 0.15 1 ponsb pons VDD VDD}
+    {nsu3 nfet 0.42 0.15 1 VSS CLR pons VSS}
+    {nsu1 nfet 0.42 0.15 1 pons upsb VSS VSS}
+    {nsu2 nfet 0.42 0.15 1 VSS DN_S pons VSS}
+    {psu3 pfet 1.26 0.15 1 pons CLR pons2 VDD}
+    {psu2 pfet 1.26 0.15 1 pons2 DN_S pons1 VDD}
+    {psu1 pfet 1.26 0.15 1 pons1 upsb VDD VDD}
+    {nsu0 nfet 0.42 0.15 1 upsb UP_S VSS VSS}
+    {psu0 pfet 0.84 0.15 1 upsb UP_S VDD VDD}
+    {nsd5 nfet 0.42 0.15 1 gnsdum gns VSS VSS}
+    {psd5 pfet 0.84 0.15 1 gnsdum gns VREF VREF}
+    {nsd4 nfet 0.42 0.15 1 gns nonsb VSS VSS}
+    {psd4 pfet 0.84 0.15 1 gns nonsb VREF VREF}
+    {nsd3 nfet 0.42 0.15 1 nonsb nons VSS VSS}
+    {psd3 pfet 0.84 0.15 1 nonsb nons VREF VREF}
+    {nsd1 nfet 0.42 0.15 1 nons dnsb VSS VSS}
+    {nsd2 nfet 0.42 0.15 1 VSS UP_S nons VSS}
+    {psd2 pfet 1.26 0.15 1 nons UP_S nons1 VDD}
+    {psd1 pfet 1.26 0.15 1 nons1 dnsb VDD VDD}
+    {nsd0 nfet 0.42 0.15 1 dnsb DN_S VSS VSS}
+    {psd0 pfet 0.84 0.15 1 dnsb DN_S VDD VDD}
 }
 
-# supplies run the whole width above both rows, each row's own nets above them
-set supplies {VSS VDD VREF}
-set track_pitch 0.9
+# Tracks: the supplies run the whole width above both rows, the body ties below. Each row's own
+# nets share the slots above the supplies wherever their spans do not overlap, which keeps the
+# stripes of the weak gate-stage nodes short. The legs take their own track between the row and
+# the body ties, so no switching track or stripe crosses a leg.
+set supplies {VSS VDD VREF vmax}
+set track_pitch 0.8
+set row_y [expr {$line_y + 10.0}]
+set leg_y [expr {$row_y - 5.0}]
+set clear_y [expr {$top + 7.0}]
 
-proc track_y {name row_y nets} {
-    global track_pitch
-    set index [lsearch -exact $nets $name]
-    if {$index < 0} { error "no track for $name" }
-    return [expr {$row_y + 5.6 + $index * $track_pitch}]
+# slots 0 and 1 lie under the supplies, low enough to pass over the row; a net only takes them
+# when every gate it drives has its pad below the slot
+proc slot_y {slot} {
+    global track_pitch row_y
+    return [expr {$row_y + 1.4 + $slot * $track_pitch}]
 }
 
-proc body_y {name row_y} {
-    global supplies track_pitch
-    return [expr {$row_y - 5.6 - [lsearch -exact $supplies $name] * $track_pitch}]
+proc body_y {name} {
+    global supplies track_pitch row_y
+    return [expr {$row_y - 6.0 - [lsearch -exact $supplies $name] * $track_pitch}]
 }
 
-proc to_track {x y0 y1} {
-    paint_rect m1 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
-    via_stack $x $y1 2
-}
-
-# one row of devices from x0 in direction (1 east, -1 west); returns the x range used
-proc driver_row {devices x0 direction row_y nets} {
+# one row of devices from x0 in direction (1 east, -1 west); returns the far end, the gap's x and
+# the stripes still to be drawn as net, x and starting y
+proc driver_row {devices x0 direction} {
+    global row_y
     set cursor $x0
+    set gap_x {}
+    set stripes {}
+    set facing {}
     foreach entry $devices {
         lassign $entry name type w l copies drain gate source body
+        if {$name eq "gap"} {
+            set gap_x [expr {$cursor + $direction * 1.5}]
+            set cursor [expr {$cursor + $direction * 3.0}]
+            continue
+        }
         set e [expr {$type eq "pfet" ? 0.045 : 0.0}]
         set h [expr {$w / 2.0}]
         for {set i 0} {$i < $copies} {incr i} {
@@ -237,25 +293,109 @@ proc driver_row {devices x0 direction row_y nets} {
             set inner [expr {$l / 2 + 0.03}]
             set lane [expr {$half + 0.45}]
             paint_rect m1 [expr {$cx - $lane - 0.15}] [expr {$row_y - 0.15}] [expr {$cx - $inner}] [expr {$row_y + 0.15}]
-            to_track [expr {$cx - $lane}] $row_y [track_y $drain $row_y $nets]
             paint_rect m1 [expr {$cx + $inner}] [expr {$row_y - 0.15}] [expr {$cx + $lane + 0.15}] [expr {$row_y + 0.15}]
-            to_track [expr {$cx + $lane}] $row_y [track_y $source $row_y $nets]
-
             set pad [expr {$h + 0.275 + $e}]
             paint_rect m1 [expr {$cx - 0.3}] [expr {$row_y - $pad - 0.115}] [expr {$cx + 0.3}] [expr {$row_y - $pad + 0.115}]
-            to_track $cx [expr {$row_y + $pad}] [track_y $gate $row_y $nets]
-            set guard [expr {$row_y - $h - 0.785 - $e}]
-            to_track $cx $guard [body_y $body $row_y]
+            # neighbours that face each other on one net are joined at the row; a series node then needs no track
+            set back [expr {$direction < 0 ? $source : $drain}]
+            set back_x [expr {$cx + $direction * -1 * $lane}]
+            lassign $facing facing_net facing_x
+            if {$back eq $facing_net} {
+                paint_rect m1 [expr {min($back_x, $facing_x) - 0.15}] [expr {$row_y - 0.15}] [expr {max($back_x, $facing_x) + 0.15}] [expr {$row_y + 0.15}]
+                if {[string match *\[12\] $back]} { set stripes [lreplace $stripes $facing_index $facing_index] }
+            } else {
+                lappend stripes [list $back $back_x $row_y]
+            }
+            set ahead [expr {$direction < 0 ? $drain : $source}]
+            set facing [list $ahead [expr {$cx + $direction * $lane}]]
+            set facing_index [llength $stripes]
+            lappend stripes [list $ahead [expr {$cx + $direction * $lane}] $row_y]
+            lappend stripes [list $gate $cx [expr {$row_y + $pad}]]
+            lappend stripes [list body:$body $cx [expr {$row_y - $h - 0.785 - $e}]]
         }
     }
-    return $cursor
+    return [list $cursor $gap_x $stripes]
 }
 
-proc tracks {names nets row_y west east} {
-    foreach name $names {
-        set y [track_y $name $row_y $nets]
-        paint_rect m2 $west [expr {$y - 0.2}] $east [expr {$y + 0.2}]
+# slots for a row's own nets, lowest first to the weakest nodes: each net takes the lowest slot
+# that is free along its span
+set slot_order {ponf nonf pons nons upfb dnfb upsb dnsb ponfb nonfb ponsb nonsb ponfs ponss
+    gpf gnf gps gns gpfdum gnfdum gpsdum gnsdum UP_F DN_F UP_S DN_S CLR}
+
+proc assign_slots {stripes extra} {
+    global supplies slot_order row_y
+    set spans {}
+    set pads {}
+    foreach stripe [concat $stripes $extra] {
+        lassign $stripe net x from
+        if {$net in $supplies || [string match body:* $net] || [string match leg_* $net]} { continue }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] west east
+            dict set spans $net [list [expr {min($west, $x)}] [expr {max($east, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+            dict set pads $net $row_y
+        }
+        if {$from ne "" && $from > [dict get $pads $net]} { dict set pads $net $from }
     }
+    set high [expr {2 + [llength $supplies]}]
+    set taken {}
+    set slots {}
+    foreach net $slot_order {
+        if {![dict exists $spans $net]} { continue }
+        lassign [dict get $spans $net] west east
+        set slot [expr {[slot_y 0] > [dict get $pads $net] + 0.3 ? 0 : [slot_y 1] > [dict get $pads $net] + 0.3 ? 1 : $high}]
+        while {1} {
+            set free 1
+            foreach used $taken {
+                lassign $used index used_west used_east
+                if {$index == $slot && $west < $used_east + 1.5 && $east > $used_west - 1.5} { set free 0 }
+            }
+            if {$free} break
+            incr slot
+            if {$slot == 2} { set slot $high }
+        }
+        lappend taken [list $slot $west $east]
+        dict set slots $net [list $slot $west $east]
+    }
+    if {[dict size $slots] != [dict size $spans]} { error "nets without a slot: [dict keys $spans]" }
+    return $slots
+}
+
+proc net_y {net slots} {
+    global supplies leg_y
+    if {[string match leg_* $net]} { return $leg_y }
+    if {[string match body:* $net]} { return [body_y [string range $net 5 end]] }
+    set index [lsearch -exact $supplies $net]
+    if {$index >= 0} { return [slot_y [expr {2 + $index}]] }
+    return [slot_y [lindex [dict get $slots $net] 0]]
+}
+
+proc draw_row {stripes slots} {
+    foreach stripe $stripes {
+        lassign $stripe net x y0
+        set y1 [net_y $net $slots]
+        paint_rect m1 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+        via_stack $x $y1 2
+    }
+    foreach {net slot} $slots {
+        lassign $slot index west east
+        set y [slot_y $index]
+        paint_rect m2 [expr {$west - 0.3}] [expr {$y - 0.2}] [expr {$east + 0.3}] [expr {$y + 0.2}]
+    }
+}
+
+proc leg_track {stripes net end} {
+    global leg_y line_y
+    set xs [list $end]
+    foreach stripe $stripes {
+        if {[lindex $stripe 0] eq $net} { lappend xs [lindex $stripe 1] }
+    }
+    paint_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$leg_y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$leg_y + 0.2}]
+    set foot [expr {$line_y + 0.28}]
+    paint_rect m3 [expr {$end - 0.25}] $foot [expr {$end + 0.25}] $leg_y
+    via_stack $end $leg_y 3
+    via_stack $end $foot 3
 }
 
 # core: rcnet, the driver at the line ends, every core port labelled again on top
@@ -263,53 +403,80 @@ load core -force
 box 0 0 0 0
 getcell rcnet
 
-set row_y [expr {$line_y + 6.0}]
-set fast_nets [concat $supplies {leg_f gpf gnf upf1 upf2 dnf1 UP_F DN_F}]
-set slow_nets [concat $supplies {leg_s gps gns ups1 ups2 dns1 UP_S DN_S}]
 set fast_east [expr {$line_x - 6.0}]
 set slow_west [expr {$line_east + 6.0}]
-set fast_west [driver_row $driver_fast $fast_east -1 $row_y $fast_nets]
-set slow_east [driver_row $driver_slow $slow_west 1 $row_y $slow_nets]
+lassign [driver_row $driver_fast $fast_east -1] fast_west fast_gap fast_stripes
+lassign [driver_row $driver_slow $slow_west 1] slow_east slow_gap slow_stripes
+set fast_slots [assign_slots $fast_stripes [list [list CLR $fast_gap]]]
+set slow_slots [assign_slots $slow_stripes [list [list CLR $slow_gap]]]
+draw_row $fast_stripes $fast_slots
+draw_row $slow_stripes $slow_slots
 
-tracks [lrange $fast_nets 3 end] $fast_nets $row_y $fast_west [expr {$line_x - 2.25}]
-tracks [lrange $slow_nets 3 end] $slow_nets $row_y [expr {$line_east + 2.25}] $slow_east
-tracks $supplies $supplies $row_y [expr {$fast_west - 4.0}] [expr {$slow_east + 4.0}]
+# legs to the line ends, clear from the gaps down to the clear switch's gate
+leg_track $fast_stripes leg_f [expr {$line_x - 2.5}]
+leg_track $slow_stripes leg_s [expr {$line_east + 2.5}]
+paint_rect m2 [expr {$fast_gap - 0.3}] [expr {$clear_y - 0.25}] [expr {$slow_gap + 0.3}] [expr {$clear_y + 0.25}]
+foreach {x slots} [list $fast_gap $fast_slots $slow_gap $slow_slots] {
+    set y [net_y CLR $slots]
+    paint_rect m3 [expr {$x - 0.25}] $clear_y [expr {$x + 0.25}] $y
+    via_stack $x $clear_y 3
+    via_stack $x $y 3
+}
+via_stack [expr {$tap + 3.0}] $clear_y 2
 
-# body tracks under each row, joined to the supply tracks at the outer ends
-foreach {west east outer} [list $fast_west $fast_east [expr {$fast_west - 1.0}] $slow_west $slow_east [expr {$slow_east + 1.0}]] {
-    set step [expr {$outer < $west + 1.0 ? -1.0 : 1.0}]
+set west [expr {$fast_west - 5.0}]
+set east [expr {$slow_east + 5.0}]
+foreach name $supplies {
+    set y [net_y $name {}]
+    paint_rect m2 $west [expr {$y - 0.2}] $east [expr {$y + 0.2}]
+}
+
+# body tracks under each row, each as long as its ties, joined to the supply tracks at the outer ends
+foreach {stripes outer step} [list $fast_stripes [expr {$fast_west - 1.0}] -1.0 $slow_stripes [expr {$slow_east + 1.0}] 1.0] {
     foreach name $supplies {
-        set y [body_y $name $row_y]
+        set y [body_y $name]
         set x [expr {$outer + $step * [lsearch -exact $supplies $name]}]
-        paint_rect m2 [expr {min($west, $x) - 0.3}] [expr {$y - 0.2}] [expr {max($east, $x) + 0.3}] [expr {$y + 0.2}]
-        set up [track_y $name $row_y $supplies]
+        set xs [list $x]
+        foreach stripe $stripes {
+            if {[lindex $stripe 0] eq "body:$name"} { lappend xs [lindex $stripe 1] }
+        }
+        paint_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+        set up [net_y $name {}]
         paint_rect m3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $up
         via_stack $x $y 3
         via_stack $x $up 3
     }
 }
 
-# legs down to the line ends on metal3, beside the line
-foreach {name x} [list leg_f [expr {$line_x - 2.5}] leg_s [expr {$line_east + 2.5}]] {
-    set y [track_y $name $row_y [expr {$name eq "leg_f" ? $fast_nets : $slow_nets}]]
-    set end [expr {$line_y + 0.28}]
-    paint_rect m3 [expr {$x - 0.25}] $end [expr {$x + 0.25}] $y
-    via_stack $x $y 3
-    via_stack $x $end 3
-}
+# vmax decoupling below the west end of the fast row, bottom plate on the vss column
+set x_vss [expr {$fast_west - 1.0}]
+set x_vmax [expr {$fast_west - 4.0}]
+set y_vmax [body_y vmax]
+set mim_top [expr {$y_vmax - 2.6}]
+lassign [place_device cw sky130_fd_pr__cap_mim_m3_1 [expr {$x_vmax - 11.0}] $mim_top {w 20 l 20}  ul] left bottom right
+set mid [expr {($left + $right) / 2.0}]
+via_stack $x_vmax $y_vmax 4
+paint_rect m4 [expr {min($mid, $x_vmax) - 0.5}] [expr {$y_vmax - 0.5}] [expr {max($mid, $x_vmax) + 0.5}] [expr {$y_vmax + 0.25}]
+paint_rect m4 [expr {$mid - 0.5}] [expr {$mim_top - 3.0}] [expr {$mid + 0.5}] $y_vmax
+paint_rect m3 [expr {$x_vss - 0.25}] [expr {$mim_top - 0.5}] [expr {$x_vss + 0.25}] [body_y VSS]
 
 # driver ground to the base plate
 set x [expr {$fast_east - 4.0}]
-set y [body_y VSS $row_y]
+set y [body_y VSS]
 paint_rect m3 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $y
 via_stack $x $y 3
 
 foreach name {VSS RC CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7} {
     port_label $name {*}[dict get $rcnet_ports $name]
 }
-foreach {name nets} [list VDD $supplies VREF $supplies UP_F $fast_nets DN_F $fast_nets UP_S $slow_nets DN_S $slow_nets] {
-    set y [track_y $name $row_y $nets]
-    set x [expr {[string match *S $name] ? $slow_east : $fast_west}]
+foreach {name x} [list VDD $west VREF $west] {
+    set y [net_y $name {}]
+    port_label $name m2 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+}
+foreach {name slots end} [list UP_F $fast_slots 1 DN_F $fast_slots 1 UP_S $slow_slots 2 DN_S $slow_slots 2] {
+    lassign [dict get $slots $name] index
+    set x [lindex [dict get $slots $name] $end]
+    set y [slot_y $index]
     port_label $name m2 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
 }
 
