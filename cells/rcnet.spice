@@ -48,10 +48,10 @@ xr11d l11c LEG_S VSS sky130_fd_pr__res_high_po_0p35 l=7.07
 
 
 * base capacitor, top plate on rc
-xcb0 RC VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ four squares of about 1.7 pF make the base, so trim code 0 still holds the slow corner
-xcb1 RC VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcb2 RC VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcb3 RC VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcb0 RC VSS sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ four squares of about 1.57 pf; with the wiring of the drawn core, trim code 0 stays 5% under the slow-corner tau and code 255 5% over the fast-corner one
+xcb1 RC VSS sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
+xcb2 RC VSS sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
+xcb3 RC VSS sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
 
 * trim switches
 xs0 b0 TQ0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, so its off-state junction adds little voltage-dependent capacitance

@@ -3,7 +3,7 @@ cd build/layout
 snap internal
 
 # sizes
-set base_side 29.0
+set base_side 27.8
 set base_columns 2
 set base_rows 2
 set unit_side 3.05
@@ -180,8 +180,8 @@ set driver_fast {
     {pfu6 pfet 7 0.15 1 gpf ponfs vmax vmax}
     {nfu5 nfet 1.5 0.15 1 ponfs ponfb VSS VSS}
     {pfu5 pfet 3 0.15 1 ponfs ponfb VDD VDD}
-    {nfu4 nfet 0.5 0.15 1 ponfb ponf VSS VSS}
     {pfu4 pfet 1 0.15 1 ponfb ponf VDD VDD}
+    {nfu4 nfet 0.5 0.15 1 VSS ponf ponfb VSS}
     {nfu3 nfet 0.42 0.15 1 ponf CLR VSS VSS}
     {nfu1 nfet 0.42 0.15 1 VSS upfb ponf VSS}
     {nfu2 nfet 0.42 0.15 1 ponf DN_F VSS VSS}
@@ -217,8 +217,8 @@ set driver_slow {
     {psu6 pfet 1.2 0.15 1 gps ponss vmax vmax}
     {nsu5 nfet 0.42 0.15 1 ponss ponsb VSS VSS}
     {psu5 pfet 0.84 0.15 1 ponss ponsb VDD VDD}
+    {psu4 pfet 0.84 0.15 1 VDD pons ponsb VDD}
     {nsu4 nfet 0.42 0.15 1 ponsb pons VSS VSS}
-    {psu4 pfet 0.84 0.15 1 ponsb pons VDD VDD}
     {nsu3 nfet 0.42 0.15 1 VSS CLR pons VSS}
     {nsu1 nfet 0.42 0.15 1 pons upsb VSS VSS}
     {nsu2 nfet 0.42 0.15 1 VSS DN_S pons VSS}
