@@ -166,13 +166,14 @@ set rcnet_ports $ports
 set ports {}
 
 # driver devices as in cells/driver.spice: name, type, w, l, copies, drain, gate, source, body.
-# A multi-finger device is drawn as parallel copies of one finger. Each row starts with its leg
+# A multi-finger device is drawn as fewer, wider parallel copies, which LVS merges; each copy
+# adds a gate stripe and pads to the gate net and coupling to the leg. Each row starts with its leg
 # devices next to the line, then a gap for the clear link, then the gate stages.
 set driver_fast {
     {nfdum nfet 1.5 0.18 1 leg_f gnfdum leg_f VSS}
-    {nf nfet 0.42 0.18 18 leg_f gnf VSS VSS}
-    {pf pfet 5 0.18 7 leg_f gpf VREF VREF}
-    {pfdum pfet 3.5 0.18 4 leg_f gpfdum leg_f VREF}
+    {nf nfet 3.78 0.18 2 leg_f gnf VSS VSS}
+    {pf pfet 7 0.18 5 leg_f gpf VREF VREF}
+    {pfdum pfet 7 0.18 2 leg_f gpfdum leg_f VREF}
     {gap}
     {nfu7 nfet 0.42 0.15 1 gpfdum gpf VSS VSS}
     {pfu7 pfet 0.84 0.15 1 gpfdum gpf vmax vmax}
@@ -207,7 +208,7 @@ set driver_fast {
 }
 set driver_slow {
     {nsdum nfet 0.42 0.18 1 leg_s gnsdum leg_s VSS}
-    {ns nfet 0.42 0.18 2 leg_s gns VSS VSS}
+    {ns nfet 0.84 0.18 1 leg_s gns VSS VSS}
     {ps pfet 3.9 0.18 1 leg_s gps VREF VREF}
     {psdum pfet 2 0.18 1 leg_s gpsdum leg_s VREF}
     {gap}
