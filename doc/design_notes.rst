@@ -21,18 +21,30 @@ The core is drawn by ``layout/core.tcl`` from the PDK's Magic generators (``make
 stand side by side at a 1 um pitch and are joined alternately at their top and bottom heads, with the RC tap on the
 bottom jumper after the fourth device. The base capacitor (2 x 2 squares, side ``base_side``) and the eight trim
 groups hang from one metal4 bus that carries RC. Each trim group is one generator array whose bottom plates are
-joined by a metal3 sheet and reach their switch on a row below. The clear switch sits beside the tap. The driver is
-drawn from a device table at the two line ends, one row per leg, with a metal2 track for every net above the row
-and the body ties below it (``doc/core_layout.png``, made by ``make doc/core_layout.png``). A changed driver is
-redrawn by editing the table and the row's list of nets. C can be raised through ``base_side`` up to the
+joined by a metal3 sheet and reach their switch on a row below. The clear switch sits beside the tap
+(``doc/core_layout.png``, made by ``make doc/core_layout.png``). C can be raised through ``base_side`` up to the
 generator's 30 um, beyond that through ``base_columns`` and ``base_rows``.
+
+The driver is drawn from a device table, one row per leg at each end of the line. Each row starts with its leg
+devices next to the line, then a gap for the clear link, then the gate stages with the pmos-gate chain first. A
+multi-finger device of ``cells/driver.spice`` is drawn as fewer, wider copies, which LVS merges. Drain and source
+reach their nets from lanes beside each device and the gate from its upper pad. Neighbours that face each other on
+one net share their lane, so the series nodes of the NOR stacks need no track.
+
+Every net of the legs runs on its own metal2 track under the row, and from there on metal3 to the line's end, so no
+switching track or stripe crosses a leg. The supplies (VSS, VDD, VREF and vmax) run the whole width above both rows
+and the body ties below them. The other nets of a row share slots above the supplies, each track only as long as
+its stripes, and the weakest gate-stage nodes take the lowest free slot. Two slots lie under the supplies and pass
+over the row. A net takes them only when each gate it drives has its pad below the slot. The clear input reaches the
+clear switch's gate on metal2 under the line from the gap of each row. The decoupling capacitor of vmax sits under
+the west end of the fast row.
 
 ``make extracted`` runs ``signoff extract`` with Magic's own netlist and adds the line's body capacitance with
 ``layout/body.py``. At each device end it places half of the perimeter part and of the sliver between the drawn
 0.35 um and the model's weff, with ``sw_fox_poly_cap`` as the multiplier ``m`` because sign-off reads a capacitor's
 value only as a plain number.
 
-.. list-table:: Drawn core with the driver of ``cells/driver.spice`` before its repair (extracted)
+.. list-table:: Drawn core with the repaired driver (extracted)
    :header-rows: 1
 
    * - Figure
@@ -42,7 +54,7 @@ value only as a plain number.
      - clean
      - ``signoff run signoff/core.toml --only drc,lvs,pex``
    * - Core bounding box
-     - 39,868 um²
+     - 42,790 um²
      - same
    * - Line capacitance to substrate on the slow path
      - 53.8 fF (12.7 fF in the model, 41.2 fF added), 14.5% over the 47 fF hand figure
@@ -50,12 +62,205 @@ value only as a plain number.
    * - Trim step between neighbouring codes
      - 22.3 to 31.5 fF, every step positive
      - ``build/extracted/core.spice``, MIM units at 2 fF/um² and 0.19 fF/um
+   * - Wiring from RC to VSS
+     - 312.8 fF
+     - same
+   * - Wiring from DN_F to UP_F
+     - 0.46 fF
+     - same
    * - Coupling from the planted gate wire to RC
-     - 13.1 fF (none without the fault)
+     - 13.9 fF (none without the fault)
      - ``make extracted`` on a copy with ``tests/faults/gate_along_rc.patch``
+
+.. list-table:: Wiring capacitance of each switching net to the legs and RC (``Cw`` of ``build/extracted/core.spice``), fF
+   :header-rows: 1
+
+   * - Net
+     - LEG_F
+     - LEG_S
+     - RC
+   * - gpf
+     - 0.807
+     - 0
+     - 0
+   * - gpfdum
+     - 0.605
+     - 0
+     - 0
+   * - gnf
+     - 0.220
+     - 0
+     - 0
+   * - gnfdum
+     - 0.133
+     - 0
+     - 0
+   * - gps
+     - 0
+     - 0.111
+     - 0
+   * - gpsdum
+     - 0
+     - 0.190
+     - 0
+   * - gns
+     - 0
+     - 0.057
+     - 0
+   * - gnsdum
+     - 0
+     - 0.095
+     - 0
+   * - vmax
+     - 0.006
+     - 0.002
+     - 0
+   * - CLR
+     - 0.069
+     - 0.054
+     - 0.572
+   * - UP_F, DN_F, UP_S, DN_S
+     - 0
+     - 0
+     - 0
+
+The coupling of a gate net to its leg lies within the leg devices, between the gate and the drain metal of each
+copy. CLR couples to RC mainly in the clear switch itself. It is static at every release, because the clear period
+ends 200 ns before a conversion starts.
+
+The 0.31 pF from RC to VSS is Magic's metal4 over metal3 inside the base capacitor, that is the top plate's metal4
+over its own bottom plate. A single 20 x 20 um MIM extracted alone gives 35.8 fF between its plates beside the
+800 fF device, about 0.09 fF/um², and the figure scaled with the base area when ``base_side`` went from 29 to
+27.8 um. It is metal only and does not vary with voltage. The only voltage-dependent capacitance on RC is the clear
+switch's drain junction, which the device model carries. Because the wiring lies under the plate itself it was not
+reduced, and the base was sized with it. With the fringe of the trim groups it also gives each trim unit about 8%
+more than the schematic.
+
+.. list-table:: Trim ends on the extraction, ``signoff sim signoff/bourdac.toml tau --corner CORNER --at trim=0,255 --at speed=0,1``
+   :header-rows: 1
+
+   * - Case
+     - tau_ns
+     - Needed
+     - Margin
+   * - slow corner, code 0, fast mode
+     - 268.11
+     - 288.5
+     - 7.1% under
+   * - slow corner, code 0, slow mode
+     - 2701.7
+     - 2885
+     - 6.4% under
+   * - fast corner, code 255, fast mode
+     - 313.67
+     - 288.5
+     - 8.7% over
+   * - fast corner, code 255, slow mode
+     - 3155.3
+     - 2885
+     - 9.4% over
+
+.. list-table:: Release rows on the extraction, ``signoff sim signoff/bourdac.toml release --corner CORNER`` (LSB, timing in ns, leakage in pA)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - fast_jump_one_lsb
+     - 0.040
+     - 0.057
+     - 0.026
+     - 0.1
+   * - fast_jump_zero_lsb
+     - 0.027
+     - 0.024
+     - 0.031
+     - 0.1
+   * - fast_step_lsb
+     - 0.068
+     - 0.081
+     - 0.057
+     - 0.1
+   * - slow_jump_one_lsb
+     - 0.001
+     - 0.013
+     - 0.015
+     - 0.1
+   * - slow_jump_zero_lsb
+     - 0.006
+     - 0.005
+     - 0.009
+     - 0.1
+   * - slow_step_lsb
+     - 0.007
+     - 0.008
+     - 0.023
+     - 0.05
+   * - fast_msb_one_ns
+     - 0.122
+     - 0.115
+     - 0.070
+     - 0.1
+   * - fast_msb_zero_ns
+     - 0.048
+     - 0.032
+     - 0.062
+     - 0.1
+   * - hold_leak_pa
+     - 16.5
+     - 14.7
+     - 48.8
+     - 150 (fast)
+
+With ten mismatch samples at tt, fast_step_lsb ranges from 0.063 to 0.071 LSB (``release_fast_step_mismatch``, limit 0.1 LSB).
+At tt the schematic gives 0.037 ns for fast_msb_one_ns and 0.054 ns for fast_msb_zero_ns (``--schematic``).
+
 
 Removing the body capacitance from ``cells/rcnet.spice`` moved tau_ns of the ``tau`` bench at tt from 307.11 ns to
 305.73 ns (``signoff sim signoff/bourdac.toml tau --corner tt``, schematic).
+
+Release timing of the fast pmos gate
+   The first redraw gave every net of a row a metal2 track over the whole row. On its extraction fast_msb_one_ns of
+   the ``release`` bench came to 0.337 ns at tt against 0.037 ns on the schematic. Tracks cut to the span of their
+   stripes gave 0.294 ns, slots shared between nets with the series nodes of the stacks joined at the row 0.217 ns,
+   and neighbours sharing lanes with the weakest nodes in the lowest slots 0.145 ns. Keeping each gate chain together
+   gave 0.170 ns. A probe of that layout showed the rise of ponf, pulled up through the three series PMOS of the
+   NOR, taking 0.28 ns against 0.11 ns on the schematic, with 9.1 fF of wiring on the node. Two slots under the
+   supplies then gave 0.126 ns and the NOR's load inverter sharing a lane with the stack 0.120 ns, with 5.7 fF left
+   on ponf. The row is still missed on the extraction (0.122 ns at tt, 0.115 ns at the slow corner, 0.070 ns at the
+   fast corner). The stack's 1.26 um PMOS leave about 0.06 ns of the 0.1 ns on the schematic, so wider stack devices
+   are needed in ``cells/driver.spice``.
+
+NMOS chain next to the legs
+   With the NMOS gate chain placed next to the legs, gnf shrank from 60 fF to 27 fF of wiring, but fast_step_lsb rose
+   to 0.105 LSB at tt and fast_msb_one_ns to 0.155 ns, because gpf and the pmos chain moved away. The order was taken
+   back.
+
+Leg devices drawn finger by finger
+   With each finger of the leg devices drawn as its own copy (18 NMOS of 0.42 um), gnf carried 0.93 fF to LEG_F and
+   fast_step_lsb reached 0.103 LSB at the slow corner. The legs are now drawn as two NMOS of 3.78 um, five PMOS of
+   7 um and two dummy PMOS of 7 um, which gives 0.22 fF from gnf to LEG_F and 0.081 LSB at the slow corner. The dummy
+   widths of ``cells/driver.spice`` were not changed.
+
+Gate stages without the lower gate contact
+   Drawing the driver's devices without the lower gate contact, to take its pad off the gate-stage nodes, moved the
+   generator's geometry under the fixed lanes. KLayout and Magic found metal1 spacing and area errors and LVS lost
+   the bodies, so the contact was kept.
+
+Decoupling capacitor of vmax against the supply columns
+   The MIM of vmax first sat 1.1 um under the vmax body track, too close to the metal3 columns of the other supplies
+   (capm.11 in Magic, capm.2b_a in KLayout). It now sits 2.6 um under it.
+
+Clear link of the slow row
+   LVS first found the CLR gates of the slow row apart from the port, because both clear links were taken to the fast
+   row's slot. Each link now goes to its own row's slot.
+
+Trim code 0 above the slow-corner tau
+   On the first extraction with the repaired driver, trim code 0 at the slow corner gave tau_ns of 290.6 in fast mode
+   and 2927.6 in slow mode (``tau`` bench), above the 288.5 ns and 2885 ns needed, because of the 0.34 pF of wiring
+   from RC to VSS and the fringe of the trim groups. The base squares went from 29 um to 27.8 um.
 
 Generated cells read back at twice their size
    A second Magic run in the same folder read the generated cells of the first run back with a scale factor of 2, and
