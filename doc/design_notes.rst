@@ -144,21 +144,21 @@ more than the schematic.
      - Needed
      - Margin
    * - slow corner, code 0, fast mode
-     - 268.11
+     - 268.04
      - 288.5
      - 7.1% under
    * - slow corner, code 0, slow mode
-     - 2701.7
+     - 2692.6
      - 2885
-     - 6.4% under
+     - 6.7% under
    * - fast corner, code 255, fast mode
-     - 313.67
+     - 313.59
      - 288.5
      - 8.7% over
    * - fast corner, code 255, slow mode
-     - 3155.3
+     - 3147.9
      - 2885
-     - 9.4% over
+     - 9.1% over
 
 .. list-table:: Release rows on the extraction, ``signoff sim signoff/bourdac.toml release --corner CORNER`` (LSB, timing in ns, leakage in pA)
    :header-rows: 1
