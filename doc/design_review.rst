@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had only the requirements and the plan, and a second reading
-of the plan and the specification added one case. Each finding below names its failing case, the fix taken, and the
-test or run that covers it. "Status" says where that test or run stands in the current tree; an item that is not
+of the plan and the specification added one case. The first cut (every block on transistors, schematic netlists)
+was reviewed from its netlists, benches and waveforms, which gave findings 12 to 18, and the plan's changes were read
+once more against the specification, which gave findings 19 to 23. Each finding below names its failing case, the
+fix taken, and the test or run that covers it. "Status" says where that test or run stands in the current tree; an item that is not
 built yet is also listed in ``signoff/pending``.
 
 .. list-table::
@@ -109,11 +111,109 @@ built yet is also listed in ``signoff/pending``.
      - ``dac`` bench prints ``cpu_s``
      - 1887 s of CPU at tt, four simulations side by side; the whole CI run took about 12 minutes on 8 cores
    * - 12
-     - The driver's own release charge after the MSB (gate-drain coupling of the wide leg PMOS and the leg's
-       junctions) puts about +30 fC after a 1 and −12 fC after a 0 on 9 pF, a step of about 1 LSB at mid-scale
-       that no trim removes.
-     - breaks the DNL margin
-     - Complementary dummy devices on each leg cancel the gate coupling, the residual is taken from block
-       simulation, and a DNL row between adjacent bench codes is kept by the project.
-     - ``bench_dnl`` row of the project (largest step between neighbouring bench codes on transistors); model term
-     - dummies not built; ``bench_dnl`` met at 0.481 LSB worst (slow corner, schematic), with little margin
+     - Release step. At the end of the MSB period the 1.8 V rise of the 32 µm leg PMOS gate had no path but the
+       line into C: V(RC) jumped by +0.23 LSB after code 255 and −0.08 LSB after code 0 (fast, tt), and the leg's
+       junctions added about 0.4 LSB that depends on the code. The bisection on code 128 hid it by detuning T/τ
+       by about 0.25%.
+     - breaks the DNL row once extraction adds leg capacitance
+     - The fast leg is sized to its 1% on-resistance budget, and each leg's gate edges at release are taken back
+       by an edge that follows the release (an NMOS dummy on each leg, a PMOS dummy on the slow leg and a small MIM
+       capacitor from the fast leg to an inverter on VREF). The code-dependent part is printed for the model.
+     - ``release`` bench: jumps after codes 255 and 0 and their difference in each mode at every corner, held by
+       the project's rows (0.1 LSB each jump, step 0.1 LSB fast and 0.05 LSB slow), ten mismatch samples at tt,
+       the code-dependent part at codes 127 and 128; the same step rows in ``signoff/core.toml`` on the extracted
+       core; ``bench_dnl``
+     - STATUS12
+   * - 13
+     - An unselected trim group's bottom plate floats. A slow frame of code 255 at trim 224 and then a fast frame
+       of code 8 at trim 222 (bit 5 turned off) drove that plate below VSS at the next clear, and its switch
+       leaked into RC: +1.51 LSB over 100 µs at the fast corner.
+     - breaks ``hold_drift`` in use
+     - Every trim switch closes with the clear switch in the clear period, so each frame starts with empty plates
+       (``trim_sw = trim_q | clr`` in the sequencer).
+     - ``hold`` bench case of the mode change, held by the project's row ``hold_drift_mode_change`` (0.5 LSB) at
+       every corner
+     - STATUS13
+   * - 14
+     - With VDD at 0 and VREF at 1.2 V through 20 Ω both fast-leg devices conducted: 1.05 mA from VREF.
+     - breaks the macro in use
+     - The last PMOS-gate stage sits on max(VDD, VREF) from a well-switch pair, the NMOS-gate stages are in the
+       VREF domain and give 0 for an unpowered input, and each leg is interlocked (the PMOS needs UP high with DN
+       and CLR low, the NMOS needs DN high with UP low). RST_N is held low while VDD ramps.
+     - ``supply`` bench, held by the project's row ``supply_order`` (0.1 µA) at every corner
+     - STATUS14
+   * - 15
+     - The startup bench could not fail on a dead bias, since it timed settling against the final current, and its
+       ramp was 10 µs only.
+     - hides a row
+     - A start-up latch turns the pull-up off once the core runs. The bench adds a 1 ms ramp and prints the final
+       bias current and VOUT − VIN.
+     - project rows ``bias_current_low``, ``bias_current_high`` (100 to 200 nA) and ``startup_vout`` (10 mV) at both
+       ramps and every corner; with the kick device disconnected both fail (0.003 nA, 259 mV)
+     - STATUS15
+   * - 16
+     - VOUT settling was measured only at the fast corner in fast mode (4.97 µs), and slew into the Miller
+       capacitor suggested about 8 µs fast and over 50 µs slow at the slow corner.
+     - breaks the pin table
+     - An equal NMOS tail, a zero resistor that cancels the output pole and a smaller Miller capacitor.
+     - ``hold`` bench: settling to 0.1 LSB after BUSY falls, code 8 after 255 and 255 after 8, both modes, held by
+       the project's rows ``vout_settling_fast`` (5 µs) and ``vout_settling_slow`` (50 µs) at every corner
+     - STATUS16
+   * - 17
+     - VOUT follows the conversion while BUSY is high, since each clear takes RC to 0 (fast, tt: VOUT falls from
+       0.78 V to 0.30 V within the frame of code 192). A supply monitor or buck reference fed from VOUT sees the dip
+       at every update.
+     - limits the use cases
+     - Stated in the datasheet with a waveform: consumers are blanked with BUSY. An output that holds through a
+       conversion is later work.
+     - datasheet waveform of VOUT across a conversion
+     - pin table states it; the waveform comes with the datasheet
+   * - 18
+     - The driver's devices had no reasons for their sizes, the LVS-compared rcnet instantiated the simulation-only
+       body capacitors, and some comments held history or a wrong current.
+     - minor
+     - A reason beside every device. The body capacitance lives only in the project's extraction of the drawn
+       core (``layout/body.py``), wire loads of the schematic blocks in ``cells/*_wires.spice``, and history in
+       the design notes.
+     - reading; LVS of the core in ``signoff/core.toml``
+     - STATUS18
+   * - 19
+     - Holding each release charge to 0.1 LSB allows a 0.2 LSB step at mid-scale, since the charges after a 1 and
+       after a 0 have opposite signs, and a step taken at mid-scale would also hold the slow line's own charge.
+     - eats the DNL margin
+     - The step row is the difference of the jumps after codes 255 and 0, where leg and line sit at the RC node's
+       voltage. The code-dependent part is printed at codes 127 and 128 for the model.
+     - ``release`` bench rows
+     - see 12
+   * - 20
+     - A tap drawn one section late changes a device, so LVS refuses it and the project's extraction no longer
+       matches: a crash, not a catch.
+     - hides a fault
+     - The planted layout fault is a switching wire drawn beside the RC node, which LVS passes and the extracted
+       release step catches.
+     - ``[[fault]]`` ``tests/faults/gate_along_rc.patch`` in ``signoff/core.toml``
+     - STATUS20
+   * - 21
+     - Pulling the PMOS gate up to VREF cannot work with VDD at 0, since the predriver's drain diode into its VDD
+       well clamps it near 0.5 V, and an NMOS keep-off fights a fully-on VREF predriver.
+     - breaks the supply-order fix
+     - As in 14: the last PMOS-gate stage and its well on max(VDD, VREF), a non-inverting NMOS-gate stage in the
+       VREF domain, and an interlock in each leg.
+     - ``supply`` bench
+     - see 14
+   * - 22
+     - The crossing "fast and hot at low supply" was listed with passives high, which repeats a known trim
+       shortfall and eases the phase margin it should stress.
+     - minor
+     - Crossings: ss, 0 C, 1.98 V, passives high; ff, 70 C, 1.62 V, passives low; and the two passive-against-
+       transistor cases.
+     - ``make crossings``
+     - STATUS22
+   * - 23
+     - A supply bench driven from clean sources would pass flops that wake unreset with UP and DN both high
+       (1.05 mA) or UP with CLR (37 µA).
+     - hides a row
+     - The supply bench runs the gate-level sequencer with RST_N high, CLK stopped and every flop woken in the
+       crowbar state.
+     - ``supply`` bench
+     - see 14
