@@ -61,18 +61,23 @@ Run the tests and the whole sign-off (pytest, then `signoff run` on every config
 
     make check
 
-Other targets: `make synth` builds the gate netlist of the sequencer from `rtl/`, `make test` runs pytest alone, and
-`make sim-BENCH CORNER=NAME` runs any bench at one corner.
+Other targets: `make synth` builds the gate netlist of the sequencer from `rtl/`, `make layout` draws the core with
+Magic, `make extracted` extracts it and adds the line's body capacitance, `make test` runs pytest alone,
+`make sim-BENCH CORNER=NAME` runs any bench at one corner, and `make crossings` runs each block's shortest bench at
+the crossings of the supply, temperature and process ranges (outside CI, logs in `runs/crossings/`).
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | hand-written SPICE of every block: `driver`, `rcnet` (with `rcnet_body`, the estimated line capacitance), `core`, `ota`, `bias` and the top level `bourdac` |
+| `cells/` | hand-written SPICE of every block: `driver`, `rcnet` and `core` (drawn), `ota` and `bias` with their estimated wire loads (`*_wires.spice`, read only by simulation), and the top level `bourdac` |
+| `layout/` | the Magic Tcl script that draws the core, the script that adds the line's body capacitance to Magic's extraction, and the layout picture's script |
 | `rtl/` | the sequencer `bourdac_ctrl.sv` and its Yosys script |
-| `benches/` | ngspice decks of the `loop`, `offset`, `startup` and `tau` benches |
+| `benches/` | ngspice decks of the `release`, `supply`, `tau`, `loop`, `offset`, `cin` and `startup` benches |
 | `bourdac/` | the `dac` and `hold` command benches, the code-error measurement and the gate-netlist converter |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the sign-off configurations (`bourdac.toml` for every row, `core.toml` for the drawn core alone), the locked limits and the list of open items |
+| `crossings/` | the crossing corners, for `make crossings` |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the design review table, the design notes and their pictures |
 
 The pins and the frame timing are given in `doc/datasheet.rst`.
