@@ -170,13 +170,13 @@ set ports {}
 # adds a gate stripe and pads to the gate net and coupling to the leg. Each row starts with its leg
 # devices next to the line, then a gap for the clear link, then the gate stages.
 set driver_fast {
-    {nfdum nfet 1.5 0.18 1 leg_f gnfdum leg_f VSS}
+    {nfdum nfet 3 0.18 1 leg_f gnfdum leg_f VSS}
     {nf nfet 3.78 0.18 2 leg_f gnf VSS VSS}
     {pf pfet 7 0.18 5 leg_f gpf VREF VREF}
-    {pfdum pfet 7 0.18 2 leg_f gpfdum leg_f VREF}
+    {cpf mim 2 2.1 1 leg_f gpfc}
     {gap}
-    {nfu7 nfet 0.42 0.15 1 gpfdum gpf VSS VSS}
-    {pfu7 pfet 0.84 0.15 1 gpfdum gpf vmax vmax}
+    {nfu7 nfet 0.42 0.15 1 gpfc gpf VSS VSS}
+    {pfu7 pfet 0.84 0.15 1 gpfc gpf VREF VREF}
     {nfu6 nfet 3 0.15 1 gpf ponfs VSS VSS}
     {pfu6 pfet 7 0.15 1 gpf ponfs vmax vmax}
     {nfu5 nfet 1.5 0.15 1 ponfs ponfb VSS VSS}
@@ -279,6 +279,22 @@ proc driver_row {devices x0 direction} {
             set cursor [expr {$cursor + $direction * 3.0}]
             continue
         }
+        # a mim stands on its own: top plate down to the leg track on metal4, bottom plate up to its slot on metal3
+        if {$type eq "mim"} {
+            lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 0 0 [list w $w l $l]] x0 y0 x1 y1
+            set half [expr {($x1 - $x0) / 2.0}]
+            set cx [expr {$cursor + $direction * ($half + 1.0)}]
+            set plate_y [expr {$row_y - 1.7}]
+            select cell $name
+            move to [um [expr {$cx - $half}]] [um [expr {$plate_y - ($y1 - $y0) / 2.0}]]
+            select clear
+            set cursor [expr {$cursor + $direction * (2 * $half + 2.0)}]
+            lappend stripes [list $drain $cx $plate_y m4]
+            lappend stripes [list $gate $cx [expr {$plate_y + ($y1 - $y0) / 2.0 - 0.5}] m3]
+            set facing {}
+            continue
+        }
+
         set e [expr {$type eq "pfet" ? 0.045 : 0.0}]
         set h [expr {$w / 2.0}]
         for {set i 0} {$i < $copies} {incr i} {
@@ -321,7 +337,7 @@ proc driver_row {devices x0 direction} {
 # slots for a row's own nets, lowest first to the weakest nodes: each net takes the lowest slot
 # that is free along its span
 set slot_order {ponf nonf pons nons upfb dnfb upsb dnsb ponfb nonfb ponsb nonsb ponfs ponss
-    gpf gnf gps gns gpfdum gnfdum gpsdum gnsdum UP_F DN_F UP_S DN_S CLR}
+    gpf gnf gps gns gpfc gnfdum gpsdum gnsdum UP_F DN_F UP_S DN_S CLR}
 
 proc assign_slots {stripes extra} {
     global supplies slot_order row_y
@@ -374,10 +390,15 @@ proc net_y {net slots} {
 
 proc draw_row {stripes slots} {
     foreach stripe $stripes {
-        lassign $stripe net x y0
+        lassign $stripe net x y0 layer
         set y1 [net_y $net $slots]
-        paint_rect m1 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
-        via_stack $x $y1 2
+        if {$layer eq ""} {
+            paint_rect m1 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+            via_stack $x $y1 2
+        } else {
+            paint_rect $layer [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $y1
+            via_stack $x $y1 [string index $layer 1]
+        }
     }
     foreach {net slot} $slots {
         lassign $slot index west east
