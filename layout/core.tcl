@@ -186,9 +186,9 @@ set driver_fast {
     {nfu3 nfet 0.42 0.15 1 ponf CLR VSS VSS}
     {nfu1 nfet 0.42 0.15 1 VSS upfb ponf VSS}
     {nfu2 nfet 0.42 0.15 1 ponf DN_F VSS VSS}
-    {pfu3 pfet 1.26 0.15 1 ponf2 CLR ponf VDD}
-    {pfu2 pfet 1.26 0.15 1 ponf1 DN_F ponf2 VDD}
-    {pfu1 pfet 1.26 0.15 1 VDD upfb ponf1 VDD}
+    {pfu3 pfet 1.89 0.15 1 ponf2 CLR ponf VDD}
+    {pfu2 pfet 1.89 0.15 1 ponf1 DN_F ponf2 VDD}
+    {pfu1 pfet 1.89 0.15 1 VDD upfb ponf1 VDD}
     {nfu0 nfet 0.42 0.15 1 upfb UP_F VSS VSS}
     {pfu0 pfet 0.84 0.15 1 upfb UP_F VDD VDD}
     {nfd5 nfet 0.42 0.15 1 gnfdum gnf VSS VSS}
