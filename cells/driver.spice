@@ -10,8 +10,8 @@ xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 ad=5.8 as=5.8 p
 xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.18 nf=18 ad=1.096 as=1.218 pd=12.78 ps=14.2 $ within 20% of the pmos at every corner; l=0.18 for hold leakage
 
 * fast leg release compensation, switched after the leg is off
-xcpf LEG_F gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.1 $ takes back the pmos release charge with a vref step, adding far less leg capacitance than a pmos dummy
-xnfdum LEG_F gnfdum LEG_F VSS sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 0.4 of the leg, since most of its channel leaves to vss
+xcpf LEG_F gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.48 $ takes back the pmos release charge with a vref step, adding far less leg capacitance than a pmos dummy; l set on the extracted release bench
+xnfdum LEG_F gnfdum LEG_F VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.18 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 0.3 of the leg, since most of its channel leaves to vss; set with xcpf on the extracted release bench
 
 * fast pmos gate
 xnfu0 upfb UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -19,7 +19,7 @@ xpfu0 upfb UP_F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xnfu1 ponf upfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnfu2 ponf DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ interlock with the nmos
 xnfu3 ponf CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ interlock with the clear switch
-xpfu1 ponf1 upfb VDD VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ three in series, 1.89 so ponf and its 5.7 ff of wiring rise within the release timing
+xpfu1 ponf1 upfb VDD VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ three in series, 1.89 so ponf and its 5.8 ff of wiring rise within the release timing
 xpfu2 ponf2 DN_F ponf1 VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ as xpfu1
 xpfu3 ponf CLR ponf2 VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ as xpfu1
 xnfu4 ponfb ponf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

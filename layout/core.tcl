@@ -170,10 +170,10 @@ set ports {}
 # adds a gate stripe and pads to the gate net and coupling to the leg. Each row starts with its leg
 # devices next to the line, then a gap for the clear link, then the gate stages.
 set driver_fast {
-    {nfdum nfet 3 0.18 1 leg_f gnfdum leg_f VSS}
+    {nfdum nfet 2.25 0.18 1 leg_f gnfdum leg_f VSS}
     {nf nfet 3.78 0.18 2 leg_f gnf VSS VSS}
     {pf pfet 7 0.18 5 leg_f gpf VREF VREF}
-    {cpf mim 2 2.1 1 leg_f gpfc}
+    {cpf mim 2 2.48 1 leg_f gpfc}
     {gap}
     {nfu7 nfet 0.42 0.15 1 gpfc gpf VSS VSS}
     {pfu7 pfet 0.84 0.15 1 gpfc gpf VREF VREF}
