@@ -29,7 +29,9 @@ The driver is drawn from a device table, one row per leg at each end of the line
 devices next to the line, then a gap for the clear link, then the gate stages with the pmos-gate chain first. A
 multi-finger device of ``cells/driver.spice`` is drawn as fewer, wider copies, which LVS merges. Drain and source
 reach their nets from lanes beside each device and the gate from its upper pad. Neighbours that face each other on
-one net share their lane, so the series nodes of the NOR stacks need no track.
+one net share their lane, so the series nodes of the NOR stacks need no track. The fast pmos's compensation
+capacitor stands in the fast row beside the leg pmos. Its top plate reaches the leg track on metal4 and its bottom
+plate reaches the gpfc slot on metal3, so gpfc stays in the driver row, away from RC and the line.
 
 Every net of the legs runs on its own metal2 track under the row, and from there on metal3 to the line's end, so no
 switching track or stripe crosses a leg. The supplies (VSS, VDD, VREF and vmax) run the whole width above both rows
@@ -54,7 +56,7 @@ value only as a plain number.
      - clean
      - ``signoff run signoff/core.toml --only drc,lvs,pex``
    * - Core bounding box
-     - 42,790 um²
+     - 42,516 um²
      - same
    * - Line capacitance to substrate on the slow path
      - 53.8 fF (12.7 fF in the model, 41.2 fF added), 14.5% over the 47 fF hand figure
@@ -83,8 +85,8 @@ value only as a plain number.
      - 0.807
      - 0
      - 0
-   * - gpfdum
-     - 0.605
+   * - gpfc
+     - 0.882
      - 0
      - 0
    * - gnf
@@ -92,7 +94,7 @@ value only as a plain number.
      - 0
      - 0
    * - gnfdum
-     - 0.133
+     - 0.158
      - 0
      - 0
    * - gps
@@ -112,11 +114,11 @@ value only as a plain number.
      - 0.095
      - 0
    * - vmax
-     - 0.006
+     - 0.005
      - 0.002
      - 0
    * - CLR
-     - 0.069
+     - 0.026
      - 0.054
      - 0.572
    * - UP_F, DN_F, UP_S, DN_S
@@ -125,7 +127,8 @@ value only as a plain number.
      - 0
 
 The coupling of a gate net to its leg lies within the leg devices, between the gate and the drain metal of each
-copy. CLR couples to RC mainly in the clear switch itself. It is static at every release, because the clear period
+copy. The coupling of gpfc to LEG_F is the fringe of the compensation capacitor beyond the device, and it acts with
+the capacitor. CLR couples to RC mainly in the clear switch itself. It is static at every release, because the clear period
 ends 200 ns before a conversion starts.
 
 The 0.31 pF from RC to VSS is Magic's metal4 over metal3 inside the base capacitor, that is the top plate's metal4
@@ -136,7 +139,7 @@ switch's drain junction, which the device model carries. Because the wiring lies
 reduced, and the base was sized with it. With the fringe of the trim groups it also gives each trim unit about 8%
 more than the schematic.
 
-.. list-table:: Trim ends on the extraction, ``signoff sim signoff/bourdac.toml tau --corner CORNER --at trim=0,255 --at speed=0,1``
+.. list-table:: Trim ends on the extraction, ``signoff sim signoff/bourdac.toml tau --corner slow --at trim=0 --at speed=0,1`` and ``--corner fast --at trim=255``
    :header-rows: 1
 
    * - Case
@@ -144,19 +147,19 @@ more than the schematic.
      - Needed
      - Margin
    * - slow corner, code 0, fast mode
-     - 268.04
+     - 269.66
      - 288.5
-     - 7.1% under
+     - 6.5% under
    * - slow corner, code 0, slow mode
-     - 2692.6
+     - 2694.3
      - 2885
-     - 6.7% under
+     - 6.6% under
    * - fast corner, code 255, fast mode
-     - 313.59
+     - 315.19
      - 288.5
-     - 8.7% over
+     - 9.3% over
    * - fast corner, code 255, slow mode
-     - 3147.9
+     - 3147.5
      - 2885
      - 9.1% over
 
@@ -169,19 +172,19 @@ more than the schematic.
      - fast
      - Limit
    * - fast_jump_one_lsb
-     - 0.040
-     - 0.057
-     - 0.026
+     - 0.014
+     - 0.094
+     - 0.093
      - 0.1
    * - fast_jump_zero_lsb
-     - 0.027
-     - 0.024
-     - 0.031
+     - 0.001
+     - 0.001
+     - 0.002
      - 0.1
    * - fast_step_lsb
-     - 0.068
-     - 0.081
-     - 0.057
+     - 0.015
+     - 0.094
+     - 0.091
      - 0.1
    * - slow_jump_one_lsb
      - 0.001
@@ -191,31 +194,44 @@ more than the schematic.
    * - slow_jump_zero_lsb
      - 0.006
      - 0.005
-     - 0.009
+     - 0.008
      - 0.1
    * - slow_step_lsb
      - 0.007
      - 0.008
      - 0.023
      - 0.05
+   * - fast_jump_127_lsb (no row)
+     - -0.626
+     - -0.582
+     - -0.601
+     - 
+   * - fast_jump_128_lsb (no row)
+     - 0.600
+     - 0.441
+     - 0.681
+     - 
    * - fast_msb_one_ns
-     - 0.122
-     - 0.115
-     - 0.070
+     - 0.033
+     - 0.010
+     - 0.007
      - 0.1
    * - fast_msb_zero_ns
-     - 0.048
-     - 0.032
-     - 0.062
+     - 0.042
+     - 0.041
+     - 0.059
      - 0.1
    * - hold_leak_pa
-     - 16.5
-     - 14.7
-     - 48.8
+     - 11.6
+     - 9.9
+     - 49.1
      - 150 (fast)
 
-With ten mismatch samples at tt, fast_step_lsb ranges from 0.063 to 0.071 LSB (``release_fast_step_mismatch``, limit 0.1 LSB).
-At tt the schematic gives 0.037 ns for fast_msb_one_ns and 0.054 ns for fast_msb_zero_ns (``--schematic``).
+Over ten mismatch samples fast_step_lsb ranges from 0.014 to 0.017 LSB at tt, 0.093 to 0.095 LSB at the slow corner
+and 0.090 to 0.093 LSB at the fast corner (``release_fast_step_mismatch``, limit 0.1 LSB), and fast_msb_one_ns stays
+under 0.059 ns. The jumps after codes 127 and 128 come from the leg's own capacitance. On the drawing with the pmos
+dummy they were -0.93 and +1.18 LSB at tt (extracted). At tt the schematic gives 0.034 ns for fast_msb_one_ns and
+0.043 ns for fast_msb_zero_ns (``--schematic``).
 
 
 Removing the body capacitance from ``cells/rcnet.spice`` moved tau_ns of the ``tau`` bench at tt from 307.11 ns to
@@ -229,9 +245,25 @@ Release timing of the fast pmos gate
    gave 0.170 ns. A probe of that layout showed the rise of ponf, pulled up through the three series PMOS of the
    NOR, taking 0.28 ns against 0.11 ns on the schematic, with 9.1 fF of wiring on the node. Two slots under the
    supplies then gave 0.126 ns and the NOR's load inverter sharing a lane with the stack 0.120 ns, with 5.7 fF left
-   on ponf. The row is still missed on the extraction (0.122 ns at tt, 0.115 ns at the slow corner, 0.070 ns at the
-   fast corner). The stack's 1.26 um PMOS leave about 0.06 ns of the 0.1 ns on the schematic, so wider stack devices
-   are needed in ``cells/driver.spice``.
+   on ponf. The row was still missed on the extraction (0.122 ns at tt, 0.115 ns at the slow corner, 0.070 ns at the
+   fast corner), because the stack's 1.26 um PMOS took about 0.06 ns of the 0.1 ns already on the schematic. With the
+   stack at 2.52 um the turn-on overtook the turn-off, whose upfb edge now drove the larger gates from the minimum
+   inverter, and the slow corner gave 0.078 ns. At 1.89 um the rows give 0.033 ns at tt, 0.010 ns at the slow corner
+   and 0.007 ns at the fast corner, with 5.8 fF of wiring on ponf. The NOR's nmos were left at 0.42 um, since the fall
+   of ponf was never the late edge (``release`` bench, extracted).
+
+Fast jump after code 255 on the extraction
+   On the first extraction with the MIM in the fast row (2 x 2.1 um, nmos dummy 3/0.18), fast_jump_one_lsb came to
+   0.140 LSB and fast_step_lsb to 0.110 LSB at the fast corner, against 0.095 LSB and 0.065 LSB on the schematic, and
+   the slow corner moved by the same 0.04 LSB (``release`` bench). The cause is the 0.80 fF from gpf to LEG_F inside
+   the five copies of the leg pmos. With that capacitor taken out of a copy of the extraction, the jump at the fast
+   corner fell to 0.104 LSB. It lies between the generator's gate and drain columns, so it is part of the drawn
+   device. Drain and source vias over 40% of the width cut it only to 0.67 fF while adding local interconnect
+   resistance in series with the leg, and shorter lanes changed nothing, so the drawing was kept.
+   A larger MIM lowers the jump by the same amount at every corner, because the DAC capacitor follows the same
+   corner. At 2 x 2.55 um the jump after code 255 was 0.085 LSB at the fast corner and -0.102 LSB at the slow corner,
+   with a step of 0.108 LSB there. The MIM is now 2 x 2.48 um and the nmos dummy 2.25/0.18, which lowers the jump
+   after code 0 by about 0.02 LSB and gives the release rows above.
 
 NMOS chain next to the legs
    With the NMOS gate chain placed next to the legs, gnf shrank from 60 fF to 27 fF of wiring, but fast_step_lsb rose
@@ -294,7 +326,7 @@ with DN high and UP low, and an unpowered VDD side leaves both off.
 
 The charge that a leg's gate edges leave on the leg at release is taken back by an edge that follows the release.
 For the nmos this is an nmos dummy with source and drain on the leg, driven through a minimum inverter from the nmos
-gate. For the fast pmos it is a 2 x 2.1 um MIM capacitor from the leg to a minimum inverter on VREF driven from the
+gate. For the fast pmos it is a 2 x 2.48 um MIM capacitor from the leg to a minimum inverter on VREF driven from the
 pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
 
 .. list-table:: Leg devices and their on-resistance, ``release`` bench at tt (schematic)
@@ -309,7 +341,7 @@ pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
    * - fast
      - 35/0.18, 7 fingers
      - 7.56/0.18, 18 fingers
-     - MIM 2 x 2.1 um, nmos dummy 3/0.18
+     - MIM 2 x 2.48 um, nmos dummy 2.25/0.18
      - 265 ohm
      - 262 ohm
    * - slow
@@ -322,9 +354,9 @@ pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
 Release charge of the first cut
    At the end of the MSB period the 1.8 V rise of the 32 um pmos gate coupled into the leg, which then had no path
    but the line into C. V(RC) jumped by +0.23 LSB after code 255 and -0.08 LSB after code 0 in fast mode at tt. With
-   the compensation above and the fast leg at its 1% on-resistance budget, the ``release`` bench gives jumps of at most
-   0.095 LSB and a release step of at most 0.090 LSB in fast mode, and jumps of at most 0.013 LSB and a step of at
-   most 0.017 LSB in slow mode, at the three corners (``signoff sim signoff/bourdac.toml release``, schematic).
+   the first compensation (a 2 x 2.1 um MIM and a 3/0.18 nmos dummy) and the fast leg at its 1% on-resistance
+   budget, the ``release`` bench gave jumps of at most 0.095 LSB and a release step of at most 0.090 LSB in fast
+   mode, and jumps of at most 0.013 LSB and a step of at most 0.017 LSB in slow mode, at the three corners (``signoff sim signoff/bourdac.toml release``, schematic).
    Over ten mismatch samples at tt the fast release step stays between 0.017 and 0.020 LSB.
    The fast-mode margins are thin at the fast corner (jump after code 255) and at the slow corner (step), because the
    MIM's charge follows VREF while the pmos's own charge grows from the slow to the fast corner.
