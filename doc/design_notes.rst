@@ -230,8 +230,12 @@ more than the schematic.
 Over ten mismatch samples fast_step_lsb ranges from 0.014 to 0.017 LSB at tt, 0.093 to 0.095 LSB at the slow corner
 and 0.090 to 0.093 LSB at the fast corner (``release_fast_step_mismatch``, limit 0.1 LSB), and fast_msb_one_ns stays
 under 0.059 ns. The jumps after codes 127 and 128 come from the leg's own capacitance. On the drawing with the pmos
-dummy they were -0.93 and +1.18 LSB at tt (extracted). At tt the schematic gives 0.034 ns for fast_msb_one_ns and
-0.043 ns for fast_msb_zero_ns (``--schematic``).
+dummy they were -0.93 and +1.18 LSB at tt (extracted).
+
+The compensation is sized on the extraction, which adds 0.80 fF from gpf to LEG_F inside the leg pmos. The schematic
+alone therefore over-compensates. It gives a jump after code 255 of -0.137 LSB and a fast step of 0.132 LSB at the
+slow corner. The jump is -0.054 LSB at tt and +0.048 LSB at the fast corner. At tt the schematic gives 0.006 ns for fast_msb_one_ns and
+0.053 ns for fast_msb_zero_ns (``release --schematic``). Every bench simulates the core from its extraction.
 
 
 Removing the body capacitance from ``cells/rcnet.spice`` moved tau_ns of the ``tau`` bench at tt from 307.11 ns to
@@ -375,8 +379,8 @@ Nmos dummy at half size
 Multi-finger nfet_01v8 at l=0.18
    Several l=0.18 nmos geometries stop ngspice during the BSIM4 parameter check at every corner (negative Pclm, u0
    or Vsat), for example w=4.2 with 10 fingers, w=3.78 with 9, w=1.68 with 4 and w=5 with 5. The driver uses only
-   widths that were seen to run at tt, ss at 0 C and ff at 70 C (0.42 single, 0.84 with 2 fingers, 3 with 3 and 7.56
-   with 18).
+   widths that were seen to run at tt, ss at 0 C and ff at 70 C (0.42 and 2.25 single, 0.84 with 2 fingers, 3 with 3
+   and 7.56 with 18).
 
 Floating trim plates in the first release bench
    The first ``release`` bench held the trim code fixed, so the unselected trim plates floated. After a clear from
