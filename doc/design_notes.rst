@@ -234,8 +234,9 @@ dummy they were -0.93 and +1.18 LSB at tt (extracted).
 
 The compensation is sized on the extraction, which adds 0.80 fF from gpf to LEG_F inside the leg pmos. The schematic
 alone therefore over-compensates. It gives a jump after code 255 of -0.137 LSB and a fast step of 0.132 LSB at the
-slow corner. The jump is -0.054 LSB at tt and +0.048 LSB at the fast corner. At tt the schematic gives 0.006 ns for fast_msb_one_ns and
-0.053 ns for fast_msb_zero_ns (``release --schematic``). Every bench simulates the core from its extraction.
+slow corner. The jump is -0.054 LSB at tt and +0.048 LSB at the fast corner. At tt the schematic gives 0.006 ns
+for fast_msb_one_ns and 0.053 ns for fast_msb_zero_ns (``release --schematic``). Every bench simulates the core from
+its extraction.
 
 
 Removing the body capacitance from ``cells/rcnet.spice`` moved tau_ns of the ``tau`` bench at tt from 307.11 ns to
