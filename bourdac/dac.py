@@ -16,6 +16,9 @@ SPEED = {"fast": 1, "slow": 0}
 LOAD = "2p"
 WORKERS = 4
 POWER_CHUNKS = 4
+CARRY_CODES = [63, 64, 127, 128]
+CARRY_OFFSET = 4
+CARRY_SPAN = 16
 TOP_PORTS = ("VDD VSS VREF CLK RST_N START CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SPEED "
              "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 BUSY VOUT").split()
 WAVES = ["v(rc)", "v(clr)", "v(busy)", "v(vout)", "i(vdd_dac)", "i(vref_src)", "xctrl:vdd#branch"]
@@ -64,17 +67,21 @@ def core_deck(setting, title, signals, stop, period, saved=("v(rc)", "v(clr)", "
     return lines + [".save " + " ".join(saved), transient(period, stop)]
 
 
-def code128_error(setting, mode, trim):
-    """Code error of code 128 converted by the core at this trim code, in LSB."""
+def core_errors(setting, mode, trim, codes):
+    """Code errors of the codes converted back to back by the core at this trim code, in LSB."""
     period, start = PERIOD[mode], 2 * PERIOD[mode]
-    name = f"trim_{mode}_{trim}"
-    lines = core_deck(setting, f"bourdac core, code 128, {mode}, trim {trim}", core_frames([128], mode, trim, start),
-                      start + 10 * period, period)
+    name = f"trim_{mode}_{trim}_{'_'.join(map(str, codes))}"
+    lines = core_deck(setting, f"bourdac core, codes {codes}, {mode}, trim {trim}", core_frames(codes, mode, trim, start),
+                      start + 10 * len(codes) * period, period)
     lines += [".control", "run", f"wrdata {name}.txt v(rc) v(clr)", ".endc"]
     spice.run(setting.folder, name, lines)
     waves = measure.read_wrdata(setting.folder / f"{name}.txt", ["rc", "clr"])
-    held = measure.held_values(waves["time"], waves["rc"], waves["clr"], period, 1, setting.vdd / 2)
-    return measure.code_errors(held, [128], setting.vref)[0]
+    held = measure.held_values(waves["time"], waves["rc"], waves["clr"], period, len(codes), setting.vdd / 2)
+    return measure.code_errors(held, codes, setting.vref)
+
+
+def code128_error(setting, mode, trim):
+    return core_errors(setting, mode, trim, [128])[0]
 
 
 def trim_search(setting, mode):
@@ -92,6 +99,21 @@ def trim_search(setting, mode):
             tried[trim] = code128_error(setting, mode, trim)
     best = min((trim for trim in (low - 1, low) if trim in tried), key=lambda trim: abs(tried[trim]))
     return best, tried[best]
+
+
+def carry_trim(setting, mode, trim):
+    """The trim code that balances the steps at the two largest carries, 63 to 64 and 127 to 128.
+
+    The release charge that depends on the code lengthens the MSB period alone, so the code-128 trim leaves a step at
+    mid-scale, and moving the trim trades it against the step at 63 to 64. Both steps are taken at the bisection's
+    trim and CARRY_OFFSET codes away, and the trim that minimises the larger one is picked on their straight lines.
+    """
+    other = trim + CARRY_OFFSET if trim + CARRY_OFFSET < 2 ** measure.BITS else trim - CARRY_OFFSET
+    steps = []
+    for candidate in (trim, other):
+        errors = core_errors(setting, mode, candidate, CARRY_CODES)
+        steps.append(measure.adjacent_steps(errors, CARRY_CODES)[0])
+    return measure.minimax_trim((trim, other), list(zip(*steps)), CARRY_SPAN)
 
 
 def vref_energies(setting, mode, codes, part):
@@ -254,7 +276,8 @@ def main():
     setting = spice.Setting()
     with ThreadPoolExecutor(WORKERS) as pool:
         found = dict(zip(PERIOD, pool.map(lambda mode: trim_search(setting, mode), PERIOD)))
-        setting.trims = {mode: trim for mode, (trim, _) in found.items()}
+        carried = dict(zip(PERIOD, pool.map(lambda mode: carry_trim(setting, mode, found[mode][0]), PERIOD)))
+        setting.trims = {mode: trim for mode, (trim, _) in carried.items()}
         wholes = {mode: pool.submit(whole_run, setting, mode) for mode in ("slow", "fast")}
         chunks = {}
         if setting.corner == "tt":
@@ -263,8 +286,10 @@ def main():
                       for mode in PERIOD for part in range(POWER_CHUNKS)}
         figures = {}
         for mode, (trim, error) in found.items():
-            figures[f"{mode}_trim"] = trim
+            figures[f"{mode}_trim_code128"] = trim
             figures[f"{mode}_trim_code128_error_lsb"] = error
+            figures[f"{mode}_trim"] = carried[mode][0]
+            figures[f"{mode}_trim_step64_lsb"], figures[f"{mode}_trim_step128_lsb"] = carried[mode][1]
         for mode, future in wholes.items():
             figures |= whole_figures(setting, mode, *future.result())
         if chunks:
