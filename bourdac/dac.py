@@ -109,10 +109,9 @@ def carry_trim(setting, mode, trim):
     trim and CARRY_OFFSET codes away, and the trim that minimises the larger one is picked on their straight lines.
     """
     other = trim + CARRY_OFFSET if trim + CARRY_OFFSET < 2 ** measure.BITS else trim - CARRY_OFFSET
-    steps = []
-    for candidate in (trim, other):
-        errors = core_errors(setting, mode, candidate, CARRY_CODES)
-        steps.append(measure.adjacent_steps(errors, CARRY_CODES)[0])
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda candidate: core_errors(setting, mode, candidate, CARRY_CODES), (trim, other)))
+    steps = [measure.adjacent_steps(errors, CARRY_CODES)[0] for errors in runs]
     return measure.minimax_trim((trim, other), list(zip(*steps)), CARRY_SPAN)
 
 
