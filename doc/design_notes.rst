@@ -589,3 +589,58 @@ Warnings taken as failures
 Measures out of reach of the control section
    Results of ``.meas`` cards are not vectors in the control section, so the first ``startup`` deck computed nothing.
    Every measure that a later line uses is now a ``meas`` in the control section.
+
+Conversion
+----------
+
+Steps between neighbouring bench codes on the extraction
+   The project's ``bench_dnl`` row (0.5 LSB) was met on the schematic of the first cut (0.447 LSB at tt, 0.481 LSB
+   at the slow corner) and missed once the core ran from its extraction. Three attempts are recorded, each with the
+   ``dac`` bench (``signoff sim signoff/bourdac.toml dac``, extracted core).
+
+   1. First-cut driver drawn, trim by the bisection on code 128: 2.17 LSB at tt (fast mode, 191 to 192). The drawn
+      leg carried about three times the schematic's capacitance, and the bisection detuned T/τ to hide the step it
+      puts on the MSB. With the repaired driver drawn (PMOS dummy version) the slow corner gave 1.31 LSB.
+   2. Repaired driver drawn, trim picked by balancing the steps at 63/64 and 127/128 from two core runs on either
+      side of the bisection's code (``carry_trim`` in ``bourdac/dac.py``): 1.14 LSB at tt and 0.99 LSB at the slow
+      corner, both at 191 to 192 in fast mode. The core runs predicted steps of 0.38 and 0.06 LSB at tt.
+   3. ATTEMPT3
+
+   Two mechanisms were separated with core runs at tt, trim 97, fast mode, the 16 codes back to back. With the
+   buffer's input replaced by a linear 135 fF (the capacitance that its removal takes from τ) the steps at 63/64 and
+   191/192 are equal (−0.83 and −0.90 LSB) and the step at 254/255 is 0.04 LSB. With the buffer in place they are
+   −0.55, −1.14 and −0.60 LSB. The buffer's input pairs therefore hold a charge that depends on how far VOUT lags RC
+   at the end of the frame, and it moves the held value by up to about 0.6 LSB with the code's trajectory. The hold
+   bench sees the same charge come back as V(rc) drift once VOUT settles (−0.30 LSB at ff, 70 C, 1.62 V, code 255).
+   The remaining step at bit 6, about −0.85 LSB with the linear load, is larger than the code-dependent release
+   part alone explains, and its cause is not found yet. The row stays listed in ``signoff/pending`` with its best
+   figure.
+
+Crossings
+---------
+
+``make crossings`` ran the ``tau``, ``release``, ``supply``, ``loop``, ``startup`` and ``hold`` benches at the four
+crossings on commit 0ca2bab (extracted core, buffer and bias from their schematics with estimated wire loads). Every
+row held except the ones below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Missed
+     - Figure
+   * - ss, 0 C, 1.98 V, passives high
+     - ``release_timing_zero``
+     - 0.116 ns against 0.1 ns
+   * - ss, 0 C, 1.62 V, passives low
+     - τ at trim code 255 below the τ needed
+     - 286.9 ns against 288.5 ns (fast mode), 2868 ns against 2885 ns (slow mode)
+   * - ff, 70 C, 1.98 V, passives high
+     - τ at trim code 0 above the τ needed
+     - 296.7 ns against 288.5 ns (fast mode), 2960 ns against 2885 ns (slow mode)
+
+The fast and hot crossing at low supply (ff, 70 C, 1.62 V, passives low) met every row: phase margin 64.2 deg at
+code 128 in fast mode, hold drift 0.206 LSB at code 255, VOUT settling 2.92 µs (fast) and 14.5 µs (slow). The two
+passive-against-transistor crossings fall 0.6% and 2.8% short of the trim span, as the plan expected. The NMOS
+gate's late release at the slow and cold crossing comes from the VREF-domain gate stages, which run at 1.2 V whatever
+VDD is, against a PMOS gate that is faster at 1.98 V.
