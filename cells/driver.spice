@@ -10,7 +10,7 @@ xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 ad=5.8 as=5.8 p
 xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.18 nf=18 ad=1.096 as=1.218 pd=12.78 ps=14.2 $ within 20% of the pmos at every corner; l=0.18 for hold leakage
 
 * fast leg release compensation, switched after the leg is off
-xcpf LEG_F gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.48 $ takes back the pmos release charge with a vref step, adding far less leg capacitance than a pmos dummy, l set on the extracted release bench
+xcpf LEG_F gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3 $ takes back the pmos release charge with a vref step, adding far less leg capacitance than a pmos dummy, l set on the extracted release bench
 xnfdum LEG_F gnfdum LEG_F VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.18 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 0.3 of the leg, since most of its channel leaves to vss, set with xcpf on the extracted release bench
 
 * fast pmos gate

@@ -166,14 +166,15 @@ set rcnet_ports $ports
 set ports {}
 
 # driver devices as in cells/driver.spice: name, type, w, l, copies, drain, gate, source, body.
-# A multi-finger device is drawn as fewer, wider parallel copies, which LVS merges; each copy
-# adds a gate stripe and pads to the gate net and coupling to the leg. Each row starts with its leg
-# devices next to the line, then a gap for the clear link, then the gate stages.
+# A multi-finger device is drawn as fewer, wider parallel copies, which LVS merges. The devices on
+# a fingered leg are drawn instead as one generator device each, copies giving its fingers of
+# width w, so neighbouring fingers share their drain. Each row starts with its leg devices next to
+# the line, then a gap for the clear link, then the gate stages.
 set driver_fast {
     {nfdum nfet 2.25 0.18 1 leg_f gnfdum leg_f VSS}
     {nf nfet 3.78 0.18 2 leg_f gnf VSS VSS}
-    {pf pfet 7 0.18 5 leg_f gpf VREF VREF}
-    {cpf mim 2 2.48 1 leg_f gpfc}
+    {pf pfet 5 0.18 7 leg_f gpf VREF VREF}
+    {cpf mim 2 2.3 1 leg_f gpfc}
     {gap}
     {nfu7 nfet 0.42 0.15 1 gpfc gpf VSS VSS}
     {pfu7 pfet 0.84 0.15 1 gpfc gpf VREF VREF}
@@ -247,9 +248,12 @@ set driver_slow {
 # stripes of the weak gate-stage nodes short. The legs take their own track between the row and
 # the body ties, so no switching track or stripe crosses a leg.
 set supplies {VSS VDD VREF vmax}
+set fingered {leg_f}
 set track_pitch 0.8
 set row_y [expr {$line_y + 10.0}]
 set leg_y [expr {$row_y - 5.0}]
+set drain_y [expr {$row_y - 0.8}]
+set source_y [expr {$row_y + 0.5}]
 set clear_y [expr {$top + 7.0}]
 
 # slots 0 and 1 lie under the supplies, low enough to pass over the row; a net only takes them
@@ -264,10 +268,80 @@ proc body_y {name} {
     return [expr {$row_y - 6.0 - [lsearch -exact $supplies $name] * $track_pitch}]
 }
 
+# via1 on a source or drain strip, whose own metal1 covers the ends of the cut
+proc strip_via {x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    paint via1
+    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint_rect m2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+}
+
+# one generator device on a fingered leg. Every strip on the leg takes a via to the drain bar,
+# the others to a source bar that ends in the lane on the far side. At l=0.18 the generator puts
+# the gate contacts of odd fingers at the bottom and of even fingers at the top, so both rows are
+# joined by bars and a rail inside the guard ring on the west side.
+proc leg_device {name type w l fingers drain gate source body cursor direction} {
+    global row_y drain_y source_y
+    set e [expr {$type eq "pfet" ? 0.045 : 0.0}]
+    set h [expr {$w / 2.0}]
+    # metal1 only on the half of each strip that meets its bar, to keep the strips of the leg and of
+    # its source apart (the generator's source is on the odd strips, its drain on the even ones)
+    set cover [expr {$source eq $drain ? {viasrc 100 viadrn 100} : {viasrc +50 viadrn -50}}]
+    lassign [place_device $name sky130_fd_pr__${type}_01v8 0 0 [concat [list w $w l $l nf $fingers viagb 100] $cover]] x0 y0 x1 y1
+    set half [expr {($x1 - $x0) / 2.0}]
+    set cx [expr {$cursor + $direction * ($half + 1.0)}]
+    select cell $name
+    move to [um [expr {$cx - $half}]] [um [expr {$row_y - ($y1 - $y0) / 2.0}]]
+    select clear
+    set cursor [expr {$cursor + $direction * (2 * $half + 2.0)}]
+
+    set pitch 0.48
+    set lane [expr {$cx + $direction * ($half + 0.45)}]
+    set stripes {}
+    set sources {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
+        set net [expr {$k % 2 ? $drain : $source}]
+        if {$net eq $drain} {
+            strip_via $x $drain_y
+            lappend stripes [list $drain $x $drain_y via]
+        } else {
+            strip_via $x $source_y
+            lappend sources $x
+        }
+    }
+    if {[llength $sources]} {
+        lappend sources $lane
+        paint_rect m2 [expr {[tcl::mathfunc::min {*}$sources] - 0.13}] [expr {$source_y - 0.2}] [expr {[tcl::mathfunc::max {*}$sources] + 0.13}] [expr {$source_y + 0.2}]
+        strip_via $lane $source_y
+        paint_rect m1 [expr {$lane - 0.15}] [expr {$source_y - 0.18}] [expr {$lane + 0.15}] [expr {$source_y + 0.18}]
+        lappend stripes [list $source $lane $source_y]
+    }
+
+    set pad [expr {$h + 0.275 + $e}]
+    if {$fingers > 1} {
+        set first [expr {$cx - $fingers / 2.0 * $pitch}]
+        set rail [expr {$first - 0.43}]
+        set odd [expr {$first + (($fingers - 1) / 2 * 2 + 0.5) * $pitch + 0.145}]
+        set even [expr {$first + (($fingers / 2) * 2 - 0.5) * $pitch + 0.145}]
+        paint_rect m1 $rail [expr {$row_y - $pad - 0.115}] $odd [expr {$row_y - $pad + 0.115}]
+        paint_rect m1 $rail [expr {$row_y + $pad - 0.115}] $even [expr {$row_y + $pad + 0.115}]
+        paint_rect m1 $rail [expr {$row_y - $pad - 0.115}] [expr {$rail + 0.16}] [expr {$row_y + $pad + 0.115}]
+    } else {
+        # the lower pad too is widened, as alone it is under the metal1 minimum area
+        foreach side {-1 1} {
+            paint_rect m1 [expr {$cx - 0.3}] [expr {$row_y + $side * $pad - 0.115}] [expr {$cx + 0.3}] [expr {$row_y + $side * $pad + 0.115}]
+        }
+    }
+    lappend stripes [list $gate $cx [expr {$row_y + $pad}]]
+    lappend stripes [list body:$body $cx [expr {$row_y - $h - 0.785 - $e}]]
+    return [list $cursor $stripes]
+}
+
 # one row of devices from x0 in direction (1 east, -1 west); returns the far end, the gap's x and
 # the stripes still to be drawn as net, x and starting y
 proc driver_row {devices x0 direction} {
-    global row_y
+    global row_y fingered drain_y
     set cursor $x0
     set gap_x {}
     set stripes {}
@@ -279,17 +353,38 @@ proc driver_row {devices x0 direction} {
             set cursor [expr {$cursor + $direction * 3.0}]
             continue
         }
+        if {$drain in $fingered && $type ne "mim"} {
+            lassign [leg_device $name $type $w $l $copies $drain $gate $source $body $cursor $direction] cursor own
+            set stripes [concat $stripes $own]
+            set facing {}
+            continue
+        }
+
         # a mim stands on its own: top plate down to the leg track on metal4, bottom plate up to its slot on metal3
         if {$type eq "mim"} {
             lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 0 0 [list w $w l $l]] x0 y0 x1 y1
             set half [expr {($x1 - $x0) / 2.0}]
-            set cx [expr {$cursor + $direction * ($half + 1.0)}]
+            set clear [expr {$drain in $fingered ? 2.0 : 1.0}]
+            set cx [expr {$cursor + $direction * ($half + $clear)}]
             set plate_y [expr {$row_y - 1.7}]
             select cell $name
             move to [um [expr {$cx - $half}]] [um [expr {$plate_y - ($y1 - $y0) / 2.0}]]
             select clear
-            set cursor [expr {$cursor + $direction * (2 * $half + 2.0)}]
-            lappend stripes [list $drain $cx $plate_y m4]
+            if {$drain in $fingered} {
+                # the generator puts the bottom plate's metal4 strip on the east side: flip it away from the
+                # stack, which stands 2 um off so its metal3 clears the plate
+                select cell $name
+                sideways
+                select clear
+                set stack $cursor
+                paint_rect m4 [expr {min($cx, $stack) - 0.25}] [expr {$drain_y - 0.25}] [expr {max($cx, $stack) + 0.25}] [expr {$drain_y + 0.25}]
+                paint_rect m4 [expr {$cx - 0.25}] $drain_y [expr {$cx + 0.25}] $plate_y
+                via_stack $stack $drain_y 4
+                lappend stripes [list $drain $stack $drain_y via]
+            } else {
+                lappend stripes [list $drain $cx $plate_y m4]
+            }
+            set cursor [expr {$cursor + $direction * (2 * $half + $clear + 1.0)}]
             lappend stripes [list $gate $cx [expr {$plate_y + ($y1 - $y0) / 2.0 - 0.5}] m3]
             set facing {}
             continue
@@ -391,6 +486,7 @@ proc net_y {net slots} {
 proc draw_row {stripes slots} {
     foreach stripe $stripes {
         lassign $stripe net x y0 layer
+        if {$layer eq "via"} { continue }
         set y1 [net_y $net $slots]
         if {$layer eq ""} {
             paint_rect m1 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
@@ -420,6 +516,20 @@ proc leg_track {stripes net end} {
     via_stack $end $foot 3
 }
 
+# a fingered leg: one metal2 bar through its drain strips, then metal3 straight down to the line's end
+proc leg_bar {stripes net end} {
+    global drain_y line_y
+    set xs [list $end]
+    foreach stripe $stripes {
+        if {[lindex $stripe 0] eq $net} { lappend xs [lindex $stripe 1] }
+    }
+    paint_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$drain_y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$drain_y + 0.2}]
+    set foot [expr {$line_y + 0.28}]
+    paint_rect m3 [expr {$end - 0.25}] $foot [expr {$end + 0.25}] $drain_y
+    via_stack $end $drain_y 3
+    via_stack $end $foot 3
+}
+
 # core: rcnet, the driver at the line ends, every core port labelled again on top
 load core -force
 box 0 0 0 0
@@ -435,7 +545,7 @@ draw_row $fast_stripes $fast_slots
 draw_row $slow_stripes $slow_slots
 
 # legs to the line ends, clear from the gaps down to the clear switch's gate
-leg_track $fast_stripes leg_f [expr {$line_x - 2.5}]
+leg_bar $fast_stripes leg_f [expr {$line_x - 2.5}]
 leg_track $slow_stripes leg_s [expr {$line_east + 2.5}]
 paint_rect m2 [expr {$fast_gap - 0.3}] [expr {$clear_y - 0.25}] [expr {$slow_gap + 0.3}] [expr {$clear_y + 0.25}]
 foreach {x slots} [list $fast_gap $fast_slots $slow_gap $slow_slots] {
