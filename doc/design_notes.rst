@@ -29,12 +29,20 @@ The driver is drawn from a device table, one row per leg at each end of the line
 devices next to the line, then a gap for the clear link, then the gate stages with the pmos-gate chain first. A
 multi-finger device of ``cells/driver.spice`` is drawn as fewer, wider copies, which LVS merges. Drain and source
 reach their nets from lanes beside each device and the gate from its upper pad. Neighbours that face each other on
-one net share their lane, so the series nodes of the NOR stacks need no track. The fast pmos's compensation
-capacitor stands in the fast row beside the leg pmos. Its top plate reaches the leg track on metal4 and its bottom
-plate reaches the gpfc slot on metal3, so gpfc stays in the driver row, away from RC and the line.
+one net share their lane, so the series nodes of the NOR stacks need no track.
 
-Every net of the legs runs on its own metal2 track under the row, and from there on metal3 to the line's end, so no
-switching track or stripe crosses a leg. The supplies (VSS, VDD, VREF and vmax) run the whole width above both rows
+The devices on LEG_F are drawn instead as one generator device each, with the generator's fingers, so that
+neighbouring fingers share their drain: the pmos as 7 fingers of 5 um, the nmos as 2 fingers of 3.78 um and the
+dummy as one finger of 2.25 um. Every strip on LEG_F takes a via to one metal2 bar through the middle of the devices,
+and the bar drops on metal3 straight to the line's end, east of every body tie. The source strips meet a second bar
+that ends in the lane on the far side. Metal1 covers only the half of each strip that meets its bar. The gate
+contacts of odd and even fingers lie at opposite ends at l=0.18, so both rows are joined by bars and a rail inside
+the guard ring. The compensation capacitor stands beside the leg pmos, flipped so that its bottom plate's metal4
+strip faces away from the leg. Its top plate reaches the bar on metal4 through a stack 2 um off the plate, and its
+bottom plate reaches the gpfc slot on metal3, so gpfc stays in the driver row, away from RC and the line.
+
+Every net of the slow leg runs on its own metal2 track under the row, and from there on metal3 to the line's end, so
+no switching track or stripe crosses a leg. The supplies (VSS, VDD, VREF and vmax) run the whole width above both rows
 and the body ties below them. The other nets of a row share slots above the supplies, each track only as long as
 its stripes, and the weakest gate-stage nodes take the lowest free slot. Two slots lie under the supplies and pass
 over the row. A net takes them only when each gate it drives has its pad below the slot. The clear input reaches the
@@ -70,6 +78,9 @@ value only as a plain number.
    * - Wiring from DN_F to UP_F
      - 0.46 fF
      - same
+   * - Wiring on LEG_F (3.71 fF to VREF, 4.63 fF to VSS)
+     - 10.8 fF
+     - same
    * - Coupling from the planted gate wire to RC
      - 13.9 fF (none without the fault)
      - ``make extracted`` on a copy with ``tests/faults/gate_along_rc.patch``
@@ -82,19 +93,19 @@ value only as a plain number.
      - LEG_S
      - RC
    * - gpf
-     - 0.807
+     - 0.904
      - 0
      - 0
    * - gpfc
-     - 0.882
+     - 0.754
      - 0
      - 0
    * - gnf
-     - 0.220
+     - 0.316
      - 0
      - 0
    * - gnfdum
-     - 0.158
+     - 0.197
      - 0
      - 0
    * - gps
@@ -114,11 +125,11 @@ value only as a plain number.
      - 0.095
      - 0
    * - vmax
-     - 0.005
+     - 0.004
      - 0.002
      - 0
    * - CLR
-     - 0.026
+     - 0.009
      - 0.054
      - 0.572
    * - UP_F, DN_F, UP_S, DN_S
@@ -127,7 +138,7 @@ value only as a plain number.
      - 0
 
 The coupling of a gate net to its leg lies within the leg devices, between the gate and the drain metal of each
-copy. The coupling of gpfc to LEG_F is the fringe of the compensation capacitor beyond the device, and it acts with
+finger. The coupling of gpfc to LEG_F is the fringe of the compensation capacitor beyond the device, and it acts with
 the capacitor. CLR couples to RC mainly in the clear switch itself. It is static at every release, because the clear period
 ends 200 ns before a conversion starts.
 
@@ -147,21 +158,21 @@ more than the schematic.
      - Needed
      - Margin
    * - slow corner, code 0, fast mode
-     - 269.66
+     - 269.7
      - 288.5
      - 6.5% under
    * - slow corner, code 0, slow mode
-     - 2694.3
+     - 2685.9
      - 2885
-     - 6.6% under
+     - 6.9% under
    * - fast corner, code 255, fast mode
-     - 315.19
+     - 315.24
      - 288.5
      - 9.3% over
    * - fast corner, code 255, slow mode
-     - 3147.5
+     - 3141
      - 2885
-     - 9.1% over
+     - 8.9% over
 
 .. list-table:: Release rows on the extraction, ``signoff sim signoff/bourdac.toml release --corner CORNER`` (LSB, timing in ns, leakage in pA)
    :header-rows: 1
@@ -172,19 +183,19 @@ more than the schematic.
      - fast
      - Limit
    * - fast_jump_one_lsb
-     - 0.014
-     - 0.094
-     - 0.093
+     - 0.012
+     - 0.092
+     - 0.088
      - 0.1
    * - fast_jump_zero_lsb
-     - 0.001
-     - 0.001
-     - 0.002
+     - 0.006
+     - 0.003
+     - 0.009
      - 0.1
    * - fast_step_lsb
-     - 0.015
-     - 0.094
-     - 0.091
+     - 0.018
+     - 0.095
+     - 0.079
      - 0.1
    * - slow_jump_one_lsb
      - 0.001
@@ -198,44 +209,45 @@ more than the schematic.
      - 0.1
    * - slow_step_lsb
      - 0.007
-     - 0.008
+     - 0.007
      - 0.023
      - 0.05
    * - fast_jump_127_lsb (no row)
-     - -0.626
-     - -0.582
-     - -0.601
+     - -0.311
+     - -0.263
+     - -0.304
      - 
    * - fast_jump_128_lsb (no row)
-     - 0.600
-     - 0.441
-     - 0.681
+     - 0.287
+     - 0.125
+     - 0.380
      - 
    * - fast_msb_one_ns
-     - 0.033
-     - 0.010
-     - 0.007
+     - 0.034
+     - 0.016
+     - 0.008
      - 0.1
    * - fast_msb_zero_ns
-     - 0.042
-     - 0.041
-     - 0.059
+     - 0.034
+     - 0.048
+     - 0.051
      - 0.1
    * - hold_leak_pa
-     - 11.6
-     - 9.9
-     - 49.1
+     - 13.0
+     - 12.1
+     - 47.9
      - 150 (fast)
 
-Over ten mismatch samples fast_step_lsb ranges from 0.014 to 0.017 LSB at tt, 0.093 to 0.095 LSB at the slow corner
-and 0.090 to 0.093 LSB at the fast corner (``release_fast_step_mismatch``, limit 0.1 LSB), and fast_msb_one_ns stays
-under 0.059 ns. The jumps after codes 127 and 128 come from the leg's own capacitance. On the drawing with the pmos
+Over ten mismatch samples fast_step_lsb ranges from 0.017 to 0.022 LSB at tt, 0.095 to 0.098 LSB at the slow corner
+and 0.076 to 0.081 LSB at the fast corner (``release_fast_step_mismatch``, limit 0.1 LSB). Note that the samples'
+fast_msb_zero_ns, which has no mismatch row, reaches 0.145 ns at the slow corner (0.060 ns at tt, 0.063 ns at the
+fast corner). The jumps after codes 127 and 128 come from the leg's own capacitance. On the drawing with the pmos
 dummy they were -0.93 and +1.18 LSB at tt (extracted).
 
-The compensation is sized on the extraction, which adds 0.80 fF from gpf to LEG_F inside the leg pmos. The schematic
-alone therefore over-compensates. It gives a jump after code 255 of -0.137 LSB and a fast step of 0.132 LSB at the
-slow corner. The jump is -0.054 LSB at tt and +0.048 LSB at the fast corner. At tt the schematic gives 0.006 ns
-for fast_msb_one_ns and 0.053 ns for fast_msb_zero_ns (``release --schematic``). Every bench simulates the core from
+The compensation is sized on the extraction, which adds 0.90 fF from gpf to LEG_F inside the leg pmos. The schematic
+alone therefore over-compensates. With the MIM at 2 x 2.3 um it gives a jump after code 255 of -0.115 LSB and a fast
+step of 0.110 LSB at the slow corner. The jump is -0.032 LSB at tt and +0.070 LSB at the fast corner. At tt the
+schematic gives 0.006 ns for fast_msb_one_ns and 0.053 ns for fast_msb_zero_ns (``release --schematic``). Every bench simulates the core from
 its extraction.
 
 
@@ -267,8 +279,31 @@ Fast jump after code 255 on the extraction
    resistance in series with the leg, and shorter lanes changed nothing, so the drawing was kept.
    A larger MIM lowers the jump by the same amount at every corner, because the DAC capacitor follows the same
    corner. At 2 x 2.55 um the jump after code 255 was 0.085 LSB at the fast corner and -0.102 LSB at the slow corner,
-   with a step of 0.108 LSB there. The MIM is now 2 x 2.48 um and the nmos dummy 2.25/0.18, which lowers the jump
-   after code 0 by about 0.02 LSB and gives the release rows above.
+   with a step of 0.108 LSB there. The MIM was then set to 2 x 2.48 um and the nmos dummy to 2.25/0.18, which lowers
+   the jump after code 0 by about 0.02 LSB. The fingered leg below needed the MIM at 2 x 2.3 um.
+
+Capacitance of the fast leg
+   After the MSB period LEG_F floats at VREF or 0 and shares its charge with C through the first line section, which
+   gives a step at mid-scale that no trim removes. The ``release`` bench reports it as fast_jump_127_lsb and
+   fast_jump_128_lsb. They were -0.20 and +0.19 LSB at tt on the schematic and -0.626 and +0.600 LSB on the
+   extraction, so C_leg was about three times the schematic's. LEG_F then carried 25.4 fF of wiring (12.2 fF to VSS
+   along a 60 um metal2 track beside the VSS body track, 10.8 fF to VREF from the source lanes beside the drain
+   lanes), and the leg pmos, drawn as five single-finger copies, had 10 um² and 73 um of drain.
+
+   The leg devices are now generator devices with shared drains on one metal2 bar, dropped straight to the line's
+   end. With full metal1 on the strips and the MIM at 2 x 2.48 um the wiring fell to 14.3 fF and the jumps to
+   -0.369 and +0.326 LSB at tt, but the jump after code 255 became -0.111 LSB and the fast step -0.113 LSB at the slow
+   corner, because the lower leg capacitance left the MIM over-compensating. Metal1 on only the half of each strip
+   that meets its bar took the wiring to 10.8 fF (3.7 fF to VREF, 4.6 fF to VSS), and the MIM at 2 x 2.3 um centred
+   the jump after code 255 between the corners (-0.092 LSB slow, +0.088 LSB fast). The pmos drain is now 5.98 um²
+   and 42.4 um, as on the schematic. The jumps after codes 127 and 128 are -0.311 and +0.287 LSB at tt, about 1.5
+   times the schematic's (``release`` bench, extracted, table above). gpf couples 0.90 fF to LEG_F against 0.81 fF
+   before. The nmos dummy was left at 2.25/0.18, since the jump after code 0 stays under 0.01 LSB.
+
+   The local interconnect below the uncovered half of each strip is in series with the leg. By hand it adds a few
+   tens of ohms to the 265 ohm pull-up and pull-down, which the extraction does not carry (capacitance only).
+   Magic gives the nmos dummy's source the whole leg's n diffusion (as=2.44 ps=18.3), so the extracted leg holds
+   more junction than is drawn. The slow leg is still drawn as before.
 
 NMOS chain next to the legs
    With the NMOS gate chain placed next to the legs, gnf shrank from 60 fF to 27 fF of wiring, but fast_step_lsb rose
@@ -277,8 +312,8 @@ NMOS chain next to the legs
 
 Leg devices drawn finger by finger
    With each finger of the leg devices drawn as its own copy (18 NMOS of 0.42 um), gnf carried 0.93 fF to LEG_F and
-   fast_step_lsb reached 0.103 LSB at the slow corner. The legs are now drawn as two NMOS of 3.78 um, five PMOS of
-   7 um and two dummy PMOS of 7 um, which gives 0.22 fF from gnf to LEG_F and 0.081 LSB at the slow corner. The dummy
+   fast_step_lsb reached 0.103 LSB at the slow corner. The legs were then drawn as two NMOS of 3.78 um, five PMOS of
+   7 um and two dummy PMOS of 7 um, which gave 0.22 fF from gnf to LEG_F and 0.081 LSB at the slow corner. The dummy
    widths of ``cells/driver.spice`` were not changed.
 
 Gate stages without the lower gate contact
@@ -331,7 +366,7 @@ with DN high and UP low, and an unpowered VDD side leaves both off.
 
 The charge that a leg's gate edges leave on the leg at release is taken back by an edge that follows the release.
 For the nmos this is an nmos dummy with source and drain on the leg, driven through a minimum inverter from the nmos
-gate. For the fast pmos it is a 2 x 2.48 um MIM capacitor from the leg to a minimum inverter on VREF driven from the
+gate. For the fast pmos it is a 2 x 2.3 um MIM capacitor from the leg to a minimum inverter on VREF driven from the
 pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
 
 .. list-table:: Leg devices and their on-resistance, ``release`` bench at tt (schematic)
@@ -346,7 +381,7 @@ pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
    * - fast
      - 35/0.18, 7 fingers
      - 7.56/0.18, 18 fingers
-     - MIM 2 x 2.48 um, nmos dummy 2.25/0.18
+     - MIM 2 x 2.3 um, nmos dummy 2.25/0.18
      - 265 ohm
      - 262 ohm
    * - slow
