@@ -21,13 +21,15 @@ Pins
      - 1.62 to 1.98 V, 0 to 70 C
    * - VREF
      - supply input
-     - 1.2 V reference, source impedance 20 Ω or less; it supplies every charge delivered to the RC node
+     - 1.2 V reference, source impedance 20 Ω or less; it supplies every charge delivered to the RC node; any
+       supply order, since both legs stay off with VDD absent or low and VREF then carries leakage only
    * - CLK
      - input
      - bit clock, 5 MHz in fast mode and 500 kHz in slow mode
    * - RST_N
      - input
-     - asynchronous reset, active low; both driver legs are off while it is low
+     - asynchronous reset, active low; both driver legs are off while it is low, and it must be held low while VDD
+       ramps
    * - START
      - input
      - sampled on the rising CLK edge and accepted while BUSY is low or on the edge that ends a settling period
@@ -46,7 +48,9 @@ Pins
      - high from the edge that accepts START to the end of the last settling period
    * - VOUT
      - output
-     - buffered RC node for codes 8 to 255 into 2 pF
+     - buffered RC node for codes 8 to 255 into 2 pF; during a frame it follows the conversion (each clear takes it
+       toward 0), so consumers are blanked with BUSY; it settles to 0.1 LSB within 5 µs (fast) or 50 µs (slow) after
+       BUSY falls
 
 Frame timing
 ------------
@@ -64,15 +68,17 @@ Trim
 ----
 
 More trim code means more capacitance and a longer τ. The code must be found for each corner and mode. The ``dac``
-bench finds it by a bisection on code 128 converted by the core at transistor level, since a code-128 conversion
-charges exactly half-way when T/τ = ln2.
+bench first finds the code that converts code 128 nearest its ideal by a bisection on the core at transistor level.
+Because the charge that the fast leg holds at release lengthens the MSB period alone, it then converts codes 63, 64,
+127 and 128 at that code and four codes away, and picks the code that balances the steps at 63/64 and 127/128.
 
 Characteristics
 ---------------
 
-The figures come from the run of ``signoff run signoff/bourdac.toml`` on commit dc21387, on the schematic of every
-block, at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. The slow corner is ss, 1.62 V, 0 C with
-resistors and capacitors high, and the fast corner is ff, 1.98 V, 70 C with both low.
+The figures come from the run of ``signoff run signoff/bourdac.toml`` on commit d4a1898, with the core simulated from
+its own extraction and the buffer, bias and sequencer from their schematics, at the typical corner (tt, 1.8 V, 27 C)
+unless a corner is named. The slow corner is ss, 1.62 V, 0 C with resistors and capacitors high, and the fast corner
+is ff, 1.98 V, 70 C with both low.
 
 .. list-table::
    :header-rows: 1
@@ -82,77 +88,81 @@ resistors and capacitors high, and the fast corner is ff, 1.98 V, 70 C with both
      - Slow mode
      - Conditions
    * - Largest code error, 16 codes
-     - 0.455 LSB
-     - 0.221 LSB
-     - tt; 0.351 and 0.186 LSB at slow, 0.392 and 0.152 LSB at fast
+     - 0.650 LSB
+     - 0.310 LSB
+     - tt; 0.609 and 0.369 LSB at slow, 0.618 and 0.184 LSB at fast
    * - Largest step error between neighbouring bench codes
-     - 0.447 LSB
-     - 0.353 LSB
-     - tt; 0.481 LSB worst over corners and modes
-   * - Trim code found
+     - 0.630 LSB
+     - 0.511 LSB
+     - tt; 0.999 LSB worst (slow corner, fast mode), against the project's 0.5 LSB
+   * - Trim code picked
+     - 95
      - 99
-     - 102
-     - tt, bisection on code 128
+     - tt; 23 and 26 at slow, 206 and 210 at fast
    * - Frame rate, frames back to back
      - 500 kS/s
      - 50 kS/s
      - from the CLR edges
    * - Total power
-     - 16.58 µW
-     - 2.61 µW
+     - 17.40 µW
+     - 2.40 µW
      - VDD power on the 16 codes plus VREF power averaged over 256 codes
    * - VDD power of the whole DAC
-     - 8.44 µW
-     - 1.80 µW
+     - 9.11 µW
+     - 1.58 µW
      - 16 codes back to back
    * - Sequencer VDD power
-     - 2.20 µW
-     - 0.22 µW
+     - 2.39 µW
+     - 0.24 µW
      - probed at the ctrl supply pin in the same run
    * - VREF power, mean over 256 codes
-     - 8.13 µW
-     - 0.81 µW
+     - 8.29 µW
+     - 0.83 µW
      - core converting every code once
    * - VREF power, code 171 repeated
-     - 11.23 µW
-     - 1.12 µW
+     - 11.47 µW
+     - 1.14 µW
      - worst case
    * - Buffer and bias supply current
-     - 3.40 µA
-     - 0.87 µA
+     - 3.61 µA
+     - 0.73 µA
      - code 128, ``loop`` bench
    * - Buffer unity-gain frequency
-     - 0.53 MHz
-     - 0.062 MHz
+     - 1.20 MHz
+     - 0.147 MHz
      - code 128, ``loop`` bench
    * - Phase margin, worst
-     - 63.3 deg
-     - 73.7 deg
-     - codes 8, 128, 255 at every corner; worst at code 128 on the fast corner
+     - 65.9 deg
+     - 69.7 deg
+     - codes 8, 128, 255 at every corner; fast mode worst at code 128 on the fast corner
    * - Offset sigma
-     - 2.40 mV
-     - 3.19 mV
+     - 2.24 mV
+     - 2.93 mV
      - 30 mismatch samples, worst of codes 8, 128, 255
    * - VOUT − V(RC) when BUSY falls
-     - −233 mV
-     - −132 mV
-     - code 255 after code 254; VOUT is still slewing
-   * - VOUT settling to 0.1 LSB
-     - 4.97 µs
-     -
-     - code 8 after code 255, fast corner, ``hold`` bench
+     - 0.49 mV
+     - −0.65 mV
+     - code 255 after code 254
+   * - VOUT settling to 0.1 LSB after BUSY falls
+     - 2.75 µs
+     - 17.6 µs
+     - worst of code 8 after 255 and 255 after 8 over the corners, ``hold`` bench
    * - Hold drift over 100 µs
-     - 0.431 LSB
+     - 0.202 LSB
      -
      - code 255, fast corner, ``hold`` bench (trim code fixed at 128)
-   * - Bias start-up
-     - 2.04 µs
+   * - VREF current while VDD ramps
+     - 0.065 µA
      -
-     - fast corner, worst of the three corners
+     - VDD from 0 to its corner value and back, flops woken with every leg and clear output high
+   * - Bias start-up
+     - 2.12 µs
+     -
+     - fast corner, worst of the three corners, 10 µs ramp
    * - Bias output current to the buffer
      - 139 nA
      -
-     - two units of the reference branch, so the branch carries about 70 nA
+     - 113 nA at slow, 181 nA at fast
 
 Curves
 ------
@@ -167,3 +177,7 @@ Curves
 
 Both plots are made by ``python3 -m bourdac.plots build/signoff/bourdac/spec/dac/tt doc`` from the ``dac`` bench
 folder of the same run.
+
+.. figure:: core_layout.png
+
+   The drawn core: line, base and trim capacitors, switches and driver (``make doc/core_layout.png``).

@@ -639,7 +639,11 @@ Steps between neighbouring bench codes on the extraction
    2. Repaired driver drawn, trim picked by balancing the steps at 63/64 and 127/128 from two core runs on either
       side of the bisection's code (``carry_trim`` in ``bourdac/dac.py``): 1.14 LSB at tt and 0.99 LSB at the slow
       corner, both at 191 to 192 in fast mode. The core runs predicted steps of 0.38 and 0.06 LSB at tt.
-   3. ATTEMPT3
+   3. The fast leg drawn as multi-finger devices on one drain bar dropped straight to the line's end, which halves
+      its capacitance (jumps after codes 127 and 128 of −0.31 and +0.29 LSB at tt, from −0.63 and +0.60), with the
+      trim of attempt 2: 0.63 LSB at tt (127 to 128), 1.00 LSB at the slow corner and 0.74 LSB at the fast corner
+      (191 to 192), all in fast mode. Slow mode gives 0.51, 0.38 and 0.35 LSB (``signoff run
+      signoff/bourdac.toml`` on commit d4a1898).
 
    Two mechanisms were separated with core runs at tt, trim 97, fast mode, the 16 codes back to back. With the
    buffer's input replaced by a linear 135 fF (the capacitance that its removal takes from τ) the steps at 63/64 and

@@ -35,7 +35,7 @@ built yet is also listed in ``signoff/pending``.
        multiplexer, and the buffer GBW is about 1 MHz where both pairs conduct.
      - ``dac`` bench prints ``fast_ctrl_power_uw`` (ctrl's own VDD current, probed in the whole-DAC run);
        ``loop`` bench prints the buffer supply current
-     - ctrl 2.20 µW, buffer and bias 3.40 µA, total 16.58 µW at tt (schematic)
+     - ctrl 2.39 µW, total 17.40 µW at tt (extracted core, run on commit d4a1898)
    * - 3
      - The 16 function codes draw 0.73 C VREF² per frame from VREF against 1.25 C VREF² averaged over all codes,
        so power taken on them reads about 3 µW low.
@@ -43,7 +43,7 @@ built yet is also listed in ``signoff/pending``.
      - Power is the whole DAC's VDD power on the 16 codes plus VREF power averaged over all 256 codes from the
        core in the same bench. Repeated code 171 is printed as the worst case.
      - ``dac`` bench prints VDD power, VREF power on the 16 codes, the 256-code VREF mean and code 171 apart
-     - VREF 4.77 µW on the 16 codes against 8.13 µW over 256 codes, fast, tt (schematic)
+     - VREF 4.86 µW on the 16 codes against 8.29 µW over 256 codes, fast, tt (extracted core)
    * - 4
      - VOUT is still slewing when BUSY falls (code 255 after code 8 is 3.9 LSB off), so a hold window opened at
        BUSY reads settling as drift.
@@ -51,8 +51,8 @@ built yet is also listed in ``signoff/pending``.
      - The hold window opens once VOUT has settled to 0.1 LSB, after the far code was converted first. VOUT
        settling is stated in the pin table (5 µs fast, 50 µs slow).
      - ``hold`` bench prints ``settle_us`` and ``drift_lsb``; ``dac`` bench prints VOUT − V(rc) when BUSY falls
-     - VOUT is −233 mV off at BUSY's fall (fast, tt); settled in 4.97 µs and 0.431 LSB of drift at the fast
-       corner (schematic)
+     - settled within 2.75 µs (fast mode) and 17.6 µs (slow mode) at every corner; 0.202 LSB of drift at the fast
+       corner (extracted core)
    * - 5
      - With heads, poly width, tc1 and the MIM edge term the τ spread is ×1.29 and ×0.755, which left 1 to 3% of
        trim margin instead of 5%.
@@ -61,9 +61,9 @@ built yet is also listed in ``signoff/pending``.
        modes.
      - ``tau`` bench at trim codes 0 and 255 at the slow and fast corners; the ``dac`` bench prints each mode's
        trim code
-     - at code 0 on the slow corner τ is 5.9% (fast mode) and 6.1% (slow mode) below the τ needed, and at code
-       255 on the fast corner 5.6% above it in both modes (``tau`` bench, schematic); the ``dac`` bench picks codes
-       19 to 21 at the slow corner and 222 to 224 at the fast corner
+     - at code 0 on the slow corner τ is 6.5% (fast mode) and 6.9% (slow mode) below the τ needed, and at code
+       255 on the fast corner 9.3% and 8.9% above it (``tau`` bench, extracted core); the ``dac`` bench picks codes
+       23 to 26 at the slow corner and 206 to 210 at the fast corner
    * - 6
      - With passives and transistors at opposite corners τ needs 0.70 to 1.42 of the typical C, beyond an 8-bit
        trim of ±30%.
@@ -71,7 +71,8 @@ built yet is also listed in ``signoff/pending``.
      - The trim covers the three locked corners. The crossings are run outside CI and listed with their τ
        shortfall.
      - crossing runs of the ``tau`` bench
-     - not run yet
+     - code 255 is 0.6% short at ss, 0 C, 1.62 V with passives low, and code 0 is 2.8% over at ff, 70 C, 1.98 V
+       with passives high (extracted core); listed in ``signoff/pending``
    * - 7
      - In slow mode the ten driven sections release 0.5 to 0.8% of C into the capacitor after the MSB, which took
        the slow-mode DNL sum to 0.51 to 0.54 LSB.
@@ -87,7 +88,8 @@ built yet is also listed in ``signoff/pending``.
      - The schematic carries the body capacitance as estimated parasitics at four or more points a section, in
        ``cells/rcnet_body.spice``. The drawn core is signed off on its own extracted netlist.
      - core extraction check within 20% of the hand figure; slow-mode 16 codes with and without the body file
-     - schematic parasitics built; layout not built
+     - the core is drawn and signed off on its own extraction; the line's substrate capacitance there is 53.8 fF on the
+       slow path against 47 fF by hand (``tests/test_extract.py``)
    * - 9
      - TRIM as a static pin gave 1.0 to 1.2 LSB of DNL after a SPEED change, and a TRIM write during hold or
        mid-frame disturbed the held value.
@@ -109,7 +111,7 @@ built yet is also listed in ``signoff/pending``.
      - minor
      - Budget restated at 13 minutes. Both modes run side by side in the bench.
      - ``dac`` bench prints ``cpu_s``
-     - 1887 s of CPU at tt, four simulations side by side; the whole CI run took about 12 minutes on 8 cores
+     - 2611 s of CPU at tt on the extracted core; ``signoff run signoff/bourdac.toml`` took 16 minutes on 8 cores
    * - 12
      - Release step. At the end of the MSB period the 1.8 V rise of the 32 µm leg PMOS gate had no path but the
        line into C: V(RC) jumped by +0.23 LSB after code 255 and −0.08 LSB after code 0 (fast, tt), and the leg's
@@ -123,7 +125,7 @@ built yet is also listed in ``signoff/pending``.
        the project's rows (0.1 LSB each jump, step 0.1 LSB fast and 0.05 LSB slow), ten mismatch samples at tt,
        the code-dependent part at codes 127 and 128; the same step rows in ``signoff/core.toml`` on the extracted
        core; ``bench_dnl``
-     - STATUS12
+     - met on the extracted core at every corner (fast jumps 0.092 LSB, fast step 0.095 LSB, slow step 0.023 LSB worst); ``bench_dnl`` missed at 0.63 to 1.00 LSB and listed, see the design notes (Conversion); model term not built
    * - 13
      - An unselected trim group's bottom plate floats. A slow frame of code 255 at trim 224 and then a fast frame
        of code 8 at trim 222 (bit 5 turned off) drove that plate below VSS at the next clear, and its switch
@@ -133,7 +135,7 @@ built yet is also listed in ``signoff/pending``.
        (``trim_sw = trim_q | clr`` in the sequencer).
      - ``hold`` bench case of the mode change, held by the project's row ``hold_drift_mode_change`` (0.5 LSB) at
        every corner
-     - STATUS13
+     - 0.080 LSB worst (fast corner, extracted core)
    * - 14
      - With VDD at 0 and VREF at 1.2 V through 20 Ω both fast-leg devices conducted: 1.05 mA from VREF.
      - breaks the macro in use
@@ -141,7 +143,7 @@ built yet is also listed in ``signoff/pending``.
        VREF domain and give 0 for an unpowered input, and each leg is interlocked (the PMOS needs UP high with DN
        and CLR low, the NMOS needs DN high with UP low). RST_N is held low while VDD ramps.
      - ``supply`` bench, held by the project's row ``supply_order`` (0.1 µA) at every corner
-     - STATUS14
+     - 0.065 µA worst (tt, extracted core); 1.05 mA in the first cut
    * - 15
      - The startup bench could not fail on a dead bias, since it timed settling against the final current, and its
        ramp was 10 µs only.
@@ -150,7 +152,7 @@ built yet is also listed in ``signoff/pending``.
        bias current and VOUT − VIN.
      - project rows ``bias_current_low``, ``bias_current_high`` (100 to 200 nA) and ``startup_vout`` (10 mV) at both
        ramps and every corner; with the kick device disconnected both fail (0.003 nA, 259 mV)
-     - STATUS15
+     - met at every corner (113 to 181 nA, 0.76 mV worst; schematic bias and buffer)
    * - 16
      - VOUT settling was measured only at the fast corner in fast mode (4.97 µs), and slew into the Miller
        capacitor suggested about 8 µs fast and over 50 µs slow at the slow corner.
@@ -158,7 +160,7 @@ built yet is also listed in ``signoff/pending``.
      - An equal NMOS tail, a zero resistor that cancels the output pole and a smaller Miller capacitor.
      - ``hold`` bench: settling to 0.1 LSB after BUSY falls, code 8 after 255 and 255 after 8, both modes, held by
        the project's rows ``vout_settling_fast`` (5 µs) and ``vout_settling_slow`` (50 µs) at every corner
-     - STATUS16
+     - 2.75 µs (fast mode) and 17.6 µs (slow mode) worst, met at every corner
    * - 17
      - VOUT follows the conversion while BUSY is high, since each clear takes RC to 0 (fast, tt: VOUT falls from
        0.78 V to 0.30 V within the frame of code 192). A supply monitor or buck reference fed from VOUT sees the dip
@@ -176,7 +178,7 @@ built yet is also listed in ``signoff/pending``.
        core (``layout/body.py``), wire loads of the schematic blocks in ``cells/*_wires.spice``, and history in
        the design notes.
      - reading; LVS of the core in ``signoff/core.toml``
-     - STATUS18
+     - done; LVS of the core matches
    * - 19
      - Holding each release charge to 0.1 LSB allows a 0.2 LSB step at mid-scale, since the charges after a 1 and
        after a 0 have opposite signs, and a step taken at mid-scale would also hold the slow line's own charge.
@@ -192,7 +194,7 @@ built yet is also listed in ``signoff/pending``.
      - The planted layout fault is a switching wire drawn beside the RC node, which LVS passes and the extracted
        release step catches.
      - ``[[fault]]`` ``tests/faults/gate_along_rc.patch`` in ``signoff/core.toml``
-     - STATUS20
+     - caught: the release step rises to about 0.2 LSB with the wire drawn
    * - 21
      - Pulling the PMOS gate up to VREF cannot work with VDD at 0, since the predriver's drain diode into its VDD
        well clamps it near 0.5 V, and an NMOS keep-off fights a fully-on VREF predriver.
@@ -208,7 +210,7 @@ built yet is also listed in ``signoff/pending``.
      - Crossings: ss, 0 C, 1.98 V, passives high; ff, 70 C, 1.62 V, passives low; and the two passive-against-
        transistor cases.
      - ``make crossings``
-     - STATUS22
+     - run once; results and the items missed are in the design notes (Crossings) and ``signoff/pending``
    * - 23
      - A supply bench driven from clean sources would pass flops that wake unreset with UP and DN both high
        (1.05 mA) or UP with CLR (37 µA).

@@ -26,26 +26,48 @@ buffer drives VOUT. A frame is ten periods: clear, eight bits and settling.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit dc21387, in which every
-block is simulated from its schematic (the core is not drawn yet). "Worst" is the worst corner of the row; the
-typical-corner column is the figure at tt.
+Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit d4a1898. The core (driver,
+line, trim array and clear switch) is simulated from its own extraction: Magic's netlist of `layout/core.tcl` plus
+the line's body capacitance. The buffer, bias and sequencer are simulated from their schematics (the sequencer as
+its gate netlist of kit cells) with estimated wire loads. "Worst" is the worst corner of the row.
 
-| Row | Limit | At tt | Worst | Worst at | Netlist |
+| Row | Limit | At tt | Worst | Worst at | Core |
 |---|---|---|---|---|---|
-| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.455 LSB | | tt | schematic |
-| fast_code_error | 1 LSB | 0.455 LSB | 0.455 LSB | tt | schematic |
-| slow_code_error | 1 LSB | 0.221 LSB | 0.221 LSB | tt | schematic |
-| power_fast: VDD power on 16 codes plus VREF power over 256 codes | 22 µW | 16.58 µW | | tt | schematic |
-| power_slow | 4 µW | 2.61 µW | | tt | schematic |
-| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.431 LSB | fast, code 255 | schematic |
-| buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes | 4 mV | 3.19 mV | | tt, code 8, slow mode | schematic |
-| buffer_stability: phase margin into 2 pF | 60 deg min | 66.5 deg | 63.3 deg | fast, code 128, fast mode | schematic |
-| bias_startup: from VDD at 1.62 V to the bias within 2% | 20 µs | 1.46 µs | 2.04 µs | fast | schematic |
-| bench_dnl (own row): step between neighbouring bench codes | 0.5 LSB | 0.447 LSB | 0.481 LSB | slow | schematic |
+| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.650 LSB | | tt | extracted |
+| fast_code_error | 1 LSB | 0.650 LSB | 0.650 LSB | tt, code 254 | extracted |
+| slow_code_error | 1 LSB | 0.310 LSB | 0.369 LSB | slow, code 64 | extracted |
+| power_fast: VDD power on 16 codes plus VREF power over 256 codes | 22 µW | 17.40 µW | | tt | extracted |
+| power_slow | 4 µW | 2.40 µW | | tt | extracted |
+| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.202 LSB | fast, code 255 | extracted |
+| buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes | 4 mV | 2.93 mV | | tt, code 8, slow mode | schematic |
+| buffer_stability: phase margin into 2 pF | 60 deg min | 69.5 deg | 65.9 deg | fast, code 128, fast mode | schematic |
+| bias_startup: from VDD at 1.62 V to the bias within 2% | 20 µs | 1.41 µs | 2.12 µs | fast | schematic |
 | dnl, model_agreement, inl_fast (stretch) | 0.5, 0.25, 0.5 LSB | not measured | | | model not built |
 | logic_bench, logic_reset, flow rows | 0 | not measured | | | not built |
 
-The open items, with their reasons, stand in `signoff/pending`. The run's verdict was SIGNOFF OPEN.
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Worst at | Core |
+|---|---|---|---|---|
+| bench_dnl: step between neighbouring bench codes | 0.5 LSB | 0.999 LSB (missed) | slow, fast mode, 191 to 192 | extracted |
+| release jumps after codes 255 and 0, fast mode | 0.1 LSB | 0.092 LSB | slow | extracted |
+| release step, fast mode (and ten mismatch samples at tt) | 0.1 LSB | 0.095 LSB (0.022 LSB) | slow (tt) | extracted |
+| release jumps after codes 255 and 0, slow mode | 0.1 LSB | 0.015 LSB | fast | extracted |
+| release step, slow mode | 0.05 LSB | 0.023 LSB | fast | extracted |
+| release timing, data edge to release edge | 0.1 ns | 0.051 ns | fast, NMOS gate | extracted |
+| hold leakage into RC | 150 pA | 47.9 pA | fast | extracted |
+| supply_order: VREF current while VDD ramps, flops woken in the crowbar state | 0.1 µA | 0.065 µA | tt | extracted |
+| VOUT settling after BUSY falls, fast mode | 5 µs | 2.75 µs | fast, code 8 | extracted |
+| VOUT settling after BUSY falls, slow mode | 50 µs | 17.6 µs | slow, code 8 | extracted |
+| hold drift after a mode change that turns trim bit 5 off | 0.5 LSB | 0.080 LSB | fast | extracted |
+| final bias current, 10 µs and 1 ms ramps | 100 to 200 nA | 113.3 to 181.0 nA | slow, fast | schematic |
+| VOUT − VIN after start-up | 10 mV | 0.76 mV | fast | schematic |
+| buffer input capacitance change, 50 mV to 1.2 V (stretch) | 45 fF | 43.1 fF | fast, fast mode | schematic |
+
+The run took 16 minutes on 8 cores and its verdict was SIGNOFF OPEN. `signoff run signoff/core.toml`, the drawn
+core alone (DRC, LVS, the project's extraction and the release step at three corners, with the planted layout
+fault), ended SIGNOFF PASS on the same commit; the drawn core is 40,665 µm². The open items, with their reasons, stand in `signoff/pending`. Crossing runs are recorded in
+`doc/design_notes.rst`.
 
 ## Use
 
