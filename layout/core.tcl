@@ -503,30 +503,17 @@ proc draw_row {stripes slots} {
     }
 }
 
-proc leg_track {stripes net end} {
-    global leg_y line_y
+# a leg's track at height y through its drain strips, then metal3 straight down to the line's end
+proc leg_bar {stripes net end y} {
+    global line_y
     set xs [list $end]
     foreach stripe $stripes {
         if {[lindex $stripe 0] eq $net} { lappend xs [lindex $stripe 1] }
     }
-    paint_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$leg_y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$leg_y + 0.2}]
+    paint_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
     set foot [expr {$line_y + 0.28}]
-    paint_rect m3 [expr {$end - 0.25}] $foot [expr {$end + 0.25}] $leg_y
-    via_stack $end $leg_y 3
-    via_stack $end $foot 3
-}
-
-# a fingered leg: one metal2 bar through its drain strips, then metal3 straight down to the line's end
-proc leg_bar {stripes net end} {
-    global drain_y line_y
-    set xs [list $end]
-    foreach stripe $stripes {
-        if {[lindex $stripe 0] eq $net} { lappend xs [lindex $stripe 1] }
-    }
-    paint_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$drain_y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$drain_y + 0.2}]
-    set foot [expr {$line_y + 0.28}]
-    paint_rect m3 [expr {$end - 0.25}] $foot [expr {$end + 0.25}] $drain_y
-    via_stack $end $drain_y 3
+    paint_rect m3 [expr {$end - 0.25}] $foot [expr {$end + 0.25}] $y
+    via_stack $end $y 3
     via_stack $end $foot 3
 }
 
@@ -545,8 +532,8 @@ draw_row $fast_stripes $fast_slots
 draw_row $slow_stripes $slow_slots
 
 # legs to the line ends, clear from the gaps down to the clear switch's gate
-leg_bar $fast_stripes leg_f [expr {$line_x - 2.5}]
-leg_track $slow_stripes leg_s [expr {$line_east + 2.5}]
+leg_bar $fast_stripes leg_f [expr {$line_x - 2.5}] $drain_y
+leg_bar $slow_stripes leg_s [expr {$line_east + 2.5}] $leg_y
 paint_rect m2 [expr {$fast_gap - 0.3}] [expr {$clear_y - 0.25}] [expr {$slow_gap + 0.3}] [expr {$clear_y + 0.25}]
 foreach {x slots} [list $fast_gap $fast_slots $slow_gap $slow_slots] {
     set y [net_y CLR $slots]
