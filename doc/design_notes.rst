@@ -659,7 +659,8 @@ Crossings
 ---------
 
 ``make crossings`` ran the ``tau``, ``release``, ``supply``, ``loop``, ``startup`` and ``hold`` benches at the four
-crossings on commit 0ca2bab (extracted core, buffer and bias from their schematics with estimated wire loads). Every
+crossings on commit 0ca2bab (extracted core, buffer and bias from their schematics with estimated wire loads),
+before the fast leg was redrawn with shared drains; they have not been run again since. Every
 row held except the ones below.
 
 .. list-table::
