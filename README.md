@@ -64,7 +64,8 @@ The project's own rows, from the same run:
 | VOUT − VIN after start-up | 10 mV | 0.76 mV | fast | schematic |
 | buffer input capacitance change, 50 mV to 1.2 V (stretch) | 45 fF | 43.1 fF | fast, fast mode | schematic |
 
-The run took 16 minutes on 8 cores and its verdict was SIGNOFF OPEN. `signoff run signoff/core.toml`, the drawn
+The run took 16 minutes on 8 cores and its verdict was SIGNOFF OPEN. `.ci/run` on a clean clone of commit c027191
+reproduced every figure and took 21 minutes in all. `signoff run signoff/core.toml`, the drawn
 core alone (DRC, LVS, the project's extraction and the release step at three corners, with the planted layout
 fault), ended SIGNOFF PASS on the same commit; the drawn core is 40,665 µm². The open items, with their reasons, stand in `signoff/pending`. Crossing runs are recorded in
 `doc/design_notes.rst`.
