@@ -28,7 +28,7 @@ signoff: synth extracted
 check: test signoff
 
 # one bench at one corner while designing, for example `make sim-dac CORNER=slow`
-sim-%: synth
+sim-%: synth extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI;
@@ -36,7 +36,7 @@ sim-%: synth
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := tau release supply loop startup hold
 
-crossings: synth
+crossings: synth extracted
 	mkdir -p runs/crossings
 	failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		at=; [ $$bench = tau ] && at="--at trim=0,255 --at speed=0,1"; \

@@ -29,10 +29,8 @@ class Setting:
             raise SimulationError(f"the signoff environment is incomplete: {error}") from None
         self.root = Path.cwd()
 
-    def head(self, title, *cells):
-        lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{self.root / "cells" / cell}.spice"' for cell in cells]
-        return lines + [f".temp {self.temp:g}"]
+    def head(self, title):
+        return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f".temp {self.temp:g}"]
 
 
 def run(folder, name, lines):
