@@ -1,0 +1,81 @@
+"""The model bench: block simulations, the model's trim and linearity, and its agreement with the core on transistors."""
+
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from bourdac import dac, spice
+from model import blocks, relaxation
+
+JITTER = 100e-12
+
+
+def model_figures(core, fits):
+    figures = {"c_base_pf": core.c_base * 1e12}
+    for bit, value in enumerate(core.c_trim):
+        figures[f"c_trim{bit}_ff"] = value * 1e15
+    figures["leakage_mid_pa"] = float(np.polyval(core.leakage, core.vref / 2)) * 1e12
+    figures["clear_residual_ppm"] = core.clear_residual * 1e6
+    lsb = core.vref / relaxation.CODES
+    picks = {}
+    for mode in blocks.PERIOD:
+        path = getattr(core, mode)
+        ups, downs = fits[mode]
+        figures[f"{mode}_r_line_kohm"] = path.r_line / 1e3
+        figures[f"{mode}_r_up_ohm"] = path.r_up
+        figures[f"{mode}_r_down_ohm"] = path.r_down
+        figures[f"{mode}_r_up_trim_spread_pct"] = 100 * (max(ups) - min(ups)) / (path.r_line + path.r_up)
+        figures[f"{mode}_r_down_trim_spread_pct"] = 100 * (max(downs) - min(downs)) / (path.r_line + path.r_down)
+        figures[f"{mode}_c_line_ff"] = path.c_line * 1e15
+        figures[f"{mode}_release_one_lsb"] = path.q_one / core.total(128) / lsb
+        figures[f"{mode}_release_zero_lsb"] = path.q_zero / core.total(128) / lsb
+
+        trim = relaxation.pick_trim(core, mode)
+        picks[mode] = trim
+        held = relaxation.transfer(core, mode, trim)
+        figures[f"{mode}_trim"] = trim
+        figures[f"{mode}_dnl_lsb"], figures[f"{mode}_dnl_code"] = relaxation.worst(relaxation.dnl(held))
+        figures[f"{mode}_dnl_code"] += 1
+        figures[f"{mode}_inl_lsb"], figures[f"{mode}_inl_code"] = relaxation.worst(relaxation.inl(held))
+        figures[f"{mode}_code_error_lsb"], figures[f"{mode}_code_error_code"] = relaxation.worst(relaxation.code_error(held, core.vref))
+        tau = relaxation.Network(core, mode, trim)
+        figures[f"{mode}_t_over_tau_step_pct"] = 100 * (core.capacitance(min(trim + 1, 255)) - core.capacitance(trim)) / tau.total()
+        for part in relaxation.PARTS:
+            other = relaxation.transfer(relaxation.without(core, part), mode, trim)
+            figures[f"{mode}_dnl_without_{part}_lsb"] = relaxation.worst(relaxation.dnl(other))[0]
+        figures[f"{mode}_ktc_noise_lsb"] = relaxation.ktc_noise_lsb(core, trim)
+        figures[f"{mode}_jitter_100ps_lsb"] = float(relaxation.jitter_lsb(core, mode, trim, JITTER).max())
+    figures["max_dnl_lsb"] = max(figures["fast_dnl_lsb"], figures["slow_dnl_lsb"])
+    return figures, picks
+
+
+def main():
+    setting = spice.Setting()
+    core, fits = blocks.simulate(setting)
+    figures, picks = model_figures(core, fits)
+    with ThreadPoolExecutor(2) as pool:
+        measured = dict(zip(picks, pool.map(lambda mode: dac.core_errors(setting, mode, picks[mode], dac.CODES), picks)))
+    gaps = []
+    for mode, errors in measured.items():
+        predicted = relaxation.code_error(relaxation.sequence(core, mode, picks[mode], dac.CODES), core.vref, dac.CODES)
+        gap = np.asarray(predicted) - np.asarray(errors)
+        figures[f"{mode}_agreement_lsb"], worst = relaxation.worst(gap)
+        figures[f"{mode}_agreement_code"] = dac.CODES[worst]
+        figures[f"{mode}_core_code_error_lsb"] = relaxation.worst(errors)[0]
+        gaps.append(figures[f"{mode}_agreement_lsb"])
+        for code, error, model in zip(dac.CODES, errors, predicted):
+            figures[f"{mode}_code{code}_core_lsb"] = error
+            figures[f"{mode}_code{code}_model_lsb"] = model
+    figures["agreement_lsb"] = max(gaps)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0 if all(math.isfinite(value) for value in figures.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
