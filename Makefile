@@ -27,6 +27,11 @@ signoff: synth extracted
 
 check: test signoff
 
+# the sequencer's logic bench and reset test alone, on the RTL and the gate netlist
+.PHONY: logic
+logic: synth
+	$(PYTHON) -m bourdac.logic
+
 # one bench at one corner while designing, for example `make sim-dac CORNER=slow`
 sim-%: synth extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)

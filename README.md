@@ -89,6 +89,29 @@ Magic, `make extracted` extracts it and adds the line's body capacitance, `make 
 `make sim-BENCH CORNER=NAME` runs any bench at one corner, and `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges (outside CI, logs in `runs/crossings/`).
 
+## Logic bench
+
+The `logic` bench runs the sequencer in Icarus Verilog twice, as RTL and as the gate netlist of `make synth` with the
+kit's cell models. `rtl/tb_ctrl.sv` compares every output with a behavioural model of the frame, after each clock edge
+and again before the next one. Its fixed-seed stimulus converts every code in both modes with START held, single
+frames of codes 0 and 255 among others, START pulsed in each period of a frame, reset in each period and while idle,
+and CODE, SPEED and TRIM changing during frames and while idle. A coverage bin that stays empty (back-to-back frames,
+ignored starts, resets in a frame, codes 0 and 255, each mode) counts as a failure. `rtl/tb_ctrl_reset.sv` starts
+with every input and register unknown, asserts reset with no clock, clocks it under reset, and then runs one frame in
+each mode. It counts the outputs that are unknown at any point after reset. Run it alone with `make logic`, or through
+sign-off with `signoff sim signoff/bourdac.toml logic`. It prints `failures` and `unknown_outputs` summed over both
+netlists, and exits non-zero when a simulator is missing, a compilation fails or a count is not printed.
+
+| Figure | RTL | Gate netlist |
+|---|---|---|
+| cycles checked | 11895 | 11895 |
+| frames | 1023 | 1023 |
+| failures | 0 | 0 |
+| outputs unknown after reset | 0 | 0 |
+
+The planted fault `tests/faults/msb_first.patch` makes the sequencer send the MSB first. The `faults` check of
+`signoff run` catches it through the `logic_bench` row.
+
 ## Files
 
 | Path | Contents |
