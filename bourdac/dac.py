@@ -1,4 +1,4 @@
-"""The dac bench: trim search on the core, the whole DAC with its logic on 16 codes, and power."""
+"""The dac bench: the model's trim codes, the whole DAC with its logic on 16 codes, and power."""
 
 import math
 import resource
@@ -9,6 +9,7 @@ import numpy as np
 
 from bourdac import measure, spice
 from bourdac.stimulus import Signal, bits
+from model import blocks, relaxation
 
 CODES = [0, 1, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 254, 255]
 PERIOD = {"fast": 200e-9, "slow": 2e-6}
@@ -16,9 +17,6 @@ SPEED = {"fast": 1, "slow": 0}
 LOAD = "2p"
 WORKERS = 4
 POWER_CHUNKS = 4
-CARRY_CODES = [63, 64, 127, 128]
-CARRY_OFFSET = 4
-CARRY_SPAN = 16
 TOP_PORTS = ("VDD VSS VREF CLK RST_N START CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SPEED "
              "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 BUSY VOUT").split()
 WAVES = ["v(rc)", "v(clr)", "v(busy)", "v(vout)", "i(vdd_dac)", "i(vref_src)", "xctrl:vdd#branch"]
@@ -78,41 +76,6 @@ def core_errors(setting, mode, trim, codes):
     waves = measure.read_wrdata(setting.folder / f"{name}.txt", ["rc", "clr"])
     held = measure.held_values(waves["time"], waves["rc"], waves["clr"], period, len(codes), setting.vdd / 2)
     return measure.code_errors(held, codes, setting.vref)
-
-
-def code128_error(setting, mode, trim):
-    return core_errors(setting, mode, trim, [128])[0]
-
-
-def trim_search(setting, mode):
-    """The trim code that puts code 128 nearest its ideal: bisection, since more capacitance lowers the error."""
-    low, high, tried = 0, 255, {}
-    while low < high:
-        middle = (low + high) // 2
-        tried[middle] = code128_error(setting, mode, middle)
-        if tried[middle] > 0:
-            low = middle + 1
-        else:
-            high = middle
-    for trim in (low - 1, low):
-        if 0 <= trim and trim not in tried:
-            tried[trim] = code128_error(setting, mode, trim)
-    best = min((trim for trim in (low - 1, low) if trim in tried), key=lambda trim: abs(tried[trim]))
-    return best, tried[best]
-
-
-def carry_trim(setting, mode, trim):
-    """The trim code that balances the steps at the two largest carries, 63 to 64 and 127 to 128.
-
-    The release charge that depends on the code lengthens the MSB period alone, so the code-128 trim leaves a step at
-    mid-scale, and moving the trim trades it against the step at 63 to 64. Both steps are taken at the bisection's
-    trim and CARRY_OFFSET codes away, and the trim that minimises the larger one is picked on their straight lines.
-    """
-    other = trim + CARRY_OFFSET if trim + CARRY_OFFSET < 2 ** measure.BITS else trim - CARRY_OFFSET
-    with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda candidate: core_errors(setting, mode, candidate, CARRY_CODES), (trim, other)))
-    steps = [measure.adjacent_steps(errors, CARRY_CODES)[0] for errors in runs]
-    return measure.minimax_trim((trim, other), list(zip(*steps)), CARRY_SPAN)
 
 
 def vref_energies(setting, mode, codes, part):
@@ -273,22 +236,16 @@ def whole_figures(setting, mode, plan, end, waves):
 
 def main():
     setting = spice.Setting()
+    core, _ = blocks.simulate(setting)
+    setting.trims = {mode: relaxation.pick_trim(core, mode) for mode in PERIOD}
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(PERIOD, pool.map(lambda mode: trim_search(setting, mode), PERIOD)))
-        carried = dict(zip(PERIOD, pool.map(lambda mode: carry_trim(setting, mode, found[mode][0]), PERIOD)))
-        setting.trims = {mode: trim for mode, (trim, _) in carried.items()}
         wholes = {mode: pool.submit(whole_run, setting, mode) for mode in ("slow", "fast")}
         chunks = {}
         if setting.corner == "tt":
             size = 256 // POWER_CHUNKS
             chunks = {(mode, part): pool.submit(vref_energies, setting, mode, list(range(part * size, (part + 1) * size)), part)
                       for mode in PERIOD for part in range(POWER_CHUNKS)}
-        figures = {}
-        for mode, (trim, error) in found.items():
-            figures[f"{mode}_trim_code128"] = trim
-            figures[f"{mode}_trim_code128_error_lsb"] = error
-            figures[f"{mode}_trim"] = carried[mode][0]
-            figures[f"{mode}_trim_step64_lsb"], figures[f"{mode}_trim_step128_lsb"] = carried[mode][1]
+        figures = {f"{mode}_trim": trim for mode, trim in setting.trims.items()}
         for mode, future in wholes.items():
             figures |= whole_figures(setting, mode, *future.result())
         if chunks:

@@ -105,27 +105,6 @@ def adjacent_steps(errors, codes):
     return steps, uppers
 
 
-def minimax_trim(trims, steps, span):
-    """The trim code within span of the first trim that minimises the largest |step|, each step taken as linear
-    in the trim code through its values at the two trims, with those predicted steps.
-
-    steps holds, for each step, its value at trims[0] and at trims[1].
-    """
-    first, second = trims
-    if first == second:
-        raise MeasurementError("the two trim codes are equal")
-    if not steps or any(len(pair) != 2 or not all(math.isfinite(value) for value in pair) for pair in steps):
-        raise MeasurementError(f"steps {steps} are not finite pairs")
-    slopes = [(pair[1] - pair[0]) / (second - first) for pair in steps]
-
-    def predicted(trim):
-        return [pair[0] + slope * (trim - first) for pair, slope in zip(steps, slopes)]
-
-    candidates = range(max(0, first - span), min(2 ** BITS - 1, first + span) + 1)
-    best = min(candidates, key=lambda trim: (max(abs(step) for step in predicted(trim)), abs(trim - first)))
-    return best, predicted(best)
-
-
 def settled_at(time, follower, source, start, band):
     """First time after start from which follower - source stays within band of its final value."""
     if time[-1] <= start:

@@ -152,7 +152,7 @@ def path_figures(waves, period, vref):
 
     def edge(index, rising):
         crossings = (measure.rising_edges if rising else measure.falling_edges)(time, leg, vref / 2)
-        after = crossings[(crossings > at[index]) & (crossings < at[index] + period / 2)]
+        after = crossings[(crossings >= at[index]) & (crossings < at[index] + period / 2)]
         if len(after) != 1:
             raise ModelError(f"the leg does not cross vref/2 once after the edge at {at[index]:.6g} s")
         return float(after[0])

@@ -228,7 +228,7 @@ def jitter_lsb(core, mode, trim, jitter, codes=range(CODES)):
     """Code error from independent clock-edge jitter of the given rms, in LSB rms, per code.
 
     Moving the edge between two periods by dt lets the earlier drive act dt longer, which changes V(rc) by
-    (earlier level - later level) dt / tau; later periods halve that once each. The release edge acts on the
+    (earlier level - later level) dt / tau; the period it opens and each later one halve that. The release edge acts on the
     held value itself, and the first edge on an empty capacitor.
     """
     tau = core.period[mode] / math.log(2)
@@ -238,8 +238,7 @@ def jitter_lsb(core, mode, trim, jitter, codes=range(CODES)):
         levels = [0] + [code >> bit & 1 for bit in range(BITS)]
         sensitivity = []
         for edge in range(BITS):
-            remaining = BITS - edge - 1
-            sensitivity.append((levels[edge] - levels[edge + 1]) * core.vref / tau * 0.5 ** remaining)
+            sensitivity.append((levels[edge] - levels[edge + 1]) * core.vref / tau * 0.5 ** (BITS - edge))
         sensitivity.append((levels[BITS] * core.vref - held[code]) / tau)
         rms.append(jitter * math.sqrt(sum(value ** 2 for value in sensitivity)) / (core.vref / CODES))
     return np.array(rms)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bourdac.measure import (MeasurementError, adjacent_steps, code_errors, drift, held_values, minimax_trim, read_wrdata,
+from bourdac.measure import (MeasurementError, adjacent_steps, code_errors, drift, held_values, read_wrdata,
                              rising_edges, settled_at, worst)
 
 VREF = 1.2
@@ -211,31 +211,3 @@ def test_adjacent_steps_on_a_halved_tau():
     assert steps == pytest.approx([expected[1] - expected[0]], abs=1e-6)
 
 
-def test_minimax_trim_balances_two_steps():
-    # step A = 1.2 - 0.44 t and step B = -0.22 t around trim 100: equal magnitude at t = 1.2 / 0.66, about 2 codes on
-    steps = [(1.2, 1.2 - 0.44 * 4), (0.0, -0.22 * 4)]
-    trim, predicted = minimax_trim((100, 104), steps, 16)
-    assert trim == 102
-    assert predicted == pytest.approx([1.2 - 0.88, -0.44])
-
-
-def test_minimax_trim_same_answer_with_the_trims_in_either_order():
-    steps = [(1.2, 1.2 - 0.44 * 4), (0.0, -0.22 * 4)]
-    reversed_steps = [(later, earlier) for earlier, later in steps]
-    assert minimax_trim((104, 100), reversed_steps, 16)[0] == 102
-
-
-def test_minimax_trim_keeps_within_its_span_and_the_code_range():
-    trim, _ = minimax_trim((250, 246), [(5.0, 5.0 + 0.4 * 4)], 16)
-    assert trim == 255
-    trim, _ = minimax_trim((100, 104), [(-8.0, -8.0 + 0.1 * 4)], 16)
-    assert trim == 116
-
-
-def test_minimax_trim_refuses_bad_input():
-    with pytest.raises(MeasurementError):
-        minimax_trim((100, 100), [(0.1, 0.2)], 16)
-    with pytest.raises(MeasurementError):
-        minimax_trim((100, 104), [(0.1, float("nan"))], 16)
-    with pytest.raises(MeasurementError):
-        minimax_trim((100, 104), [], 16)
