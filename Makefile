@@ -48,6 +48,11 @@ crossings: synth extracted
 clean:
 	rm -rf build
 
+# the kit's stock OpenROAD flow on the sequencer, in build/flow, and its figures
+.PHONY: flow
+flow:
+	$(PYTHON) -m bourdac.flow
+
 # core layout, drawn by magic in batch from the kit's generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

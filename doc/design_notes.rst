@@ -684,3 +684,11 @@ code 128 in fast mode, hold drift 0.206 LSB at code 255, VOUT settling 2.92 µs 
 passive-against-transistor crossings fall 0.6% and 2.8% short of the trim span, as the plan expected. The NMOS
 gate's late release at the slow and cold crossing comes from the VREF-domain gate stages, which run at 1.2 V whatever
 VDD is, against a PMOS gate that is faster at 1.98 V.
+
+Sequencer flow
+--------------
+
+Delay cells at the ports
+   In the first run of ``flow/run.sh``, ``buffer_ports`` put ``clkdlybuf4s15_1``, a delay cell, on all 34 ports,
+   because that is the buffer it picks by itself on sky130hd. ``flow/config.mk`` now passes
+   ``-buffer_cell sky130_fd_sc_hd__buf_2`` in ``BUFFER_PORTS_ARGS``.

@@ -89,6 +89,25 @@ Magic, `make extracted` extracts it and adds the line's body capacitance, `make 
 `make sim-BENCH CORNER=NAME` runs any bench at one corner, and `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges (outside CI, logs in `runs/crossings/`).
 
+## Sequencer flow
+
+`make flow` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on `rtl/bourdac_ctrl.sv`
+through `flow/run.sh`: synthesis with Yosys reading the SystemVerilog through slang, floorplan, placement, clock
+tree, routing, the final GDS and KLayout's DRC, on two threads, in `build/flow`. It then prints the figures of the
+`flow` bench, which `signoff` runs the same way in its own folder. The flow repairs and times the block at the kit's
+slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners with a hold margin of 0.1 ns, on an 80 × 80 µm
+die. `flow/constraint.sdc` sets a 20 ns clock, a tenth of the fast mode's bit period, with 0.25 ns setup and 0.05 ns
+hold uncertainty, input and output delays of 4 ns, and a 5% early and late derate. The bench adds up detailed
+routing's DRC errors, antenna violations and KLayout's DRC markers, and takes the worst slack over both corners.
+
+| Figure | Value | Worst at |
+|---|---|---|
+| violations | 0 | |
+| setup_slack_ns | 12.49 ns | slow |
+| hold_slack_ns | 0.275 ns | fast |
+
+These come from `signoff sim signoff/bourdac.toml flow`, which took 77 s.
+
 ## Files
 
 | Path | Contents |
@@ -96,6 +115,7 @@ the crossings of the supply, temperature and process ranges (outside CI, logs in
 | `cells/` | hand-written SPICE of every block: `driver`, `rcnet` and `core` (drawn), `ota` and `bias` with their estimated wire loads (`*_wires.spice`, read only by simulation), and the top level `bourdac` |
 | `layout/` | the Magic Tcl script that draws the core, the script that adds the line's body capacitance to Magic's extraction, and the layout picture's script |
 | `rtl/` | the sequencer `bourdac_ctrl.sv` and its Yosys script |
+| `flow/` | the stock OpenROAD flow's script, configuration and constraints for the sequencer; its bench is `bourdac/flow.py` |
 | `benches/` | ngspice decks of the `release`, `supply`, `tau`, `loop`, `offset`, `cin` and `startup` benches |
 | `bourdac/` | the `dac` and `hold` command benches, the code-error measurement and the gate-netlist converter |
 | `signoff/` | the sign-off configurations (`bourdac.toml` for every row, `core.toml` for the drawn core alone), the locked limits and the list of open items |
