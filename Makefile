@@ -84,3 +84,11 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 doc/core_layout.png: build/layout/core.gds layout/snapshot.py
 	$(KLAYOUT_PYTHON) layout/snapshot.py build/layout/core.gds $@ --width 1000
+
+# datasheet plots from the last whole sign-off run: the dac bench at tt and the model at MODEL_CORNER
+RUN := build/signoff/bourdac/spec
+MODEL_CORNER ?= slow
+
+.PHONY: plots
+plots:
+	$(PYTHON) -m bourdac.plots $(RUN)/dac/tt $(RUN)/model/$(MODEL_CORNER) doc

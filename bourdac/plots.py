@@ -1,5 +1,9 @@
-"""Datasheet plots from a dac bench run folder: python3 -m bourdac.plots RUN_FOLDER OUT_FOLDER."""
+"""Datasheet plots from the run folders of the dac and model benches at one corner:
 
+python3 -m bourdac.plots DAC_FOLDER MODEL_FOLDER OUT_FOLDER
+"""
+
+import csv
 import re
 import sys
 from pathlib import Path
@@ -28,11 +32,64 @@ def conversion(folder, out):
     axis.plot(time, waves["vout"], label="VOUT", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("volts")
-    axis.set_title(f"fast mode, 16 codes back to back, corner {folder.name} (schematic)")
+    axis.set_title(f"fast mode, 16 codes back to back, corner {folder.name} (extracted core)")
     axis.legend(loc="upper left")
     axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "conversion_fast.png")
+    plt.close(fig)
+
+
+def frame(folder, out, code=191):
+    """One fast frame of the 16-code run with BUSY, and VOUT following the conversion."""
+    waves = measure.read_wrdata(folder / "whole_fast.txt", NAMES)
+    time, threshold, period = waves["time"], 0.9, 200e-9
+    starts = measure.rising_edges(time, waves["clr"], threshold)[-len(CODES):]
+    begin = starts[CODES.index(code)] - period
+    keep = (time >= begin) & (time <= begin + 22 * period)
+    shown = (time[keep] - begin) * 1e6
+    fig, axis = plt.subplots(figsize=(7, 3), dpi=100)
+    axis.plot(shown, waves["rc"][keep], label="V(RC)", linewidth=0.9)
+    axis.plot(shown, waves["vout"][keep], label="VOUT", linewidth=0.9)
+    axis.plot(shown, 0.1 * waves["busy"][keep] / max(waves["busy"]), label="BUSY (scaled)", linewidth=0.8)
+    axis.plot(shown, 0.05 * waves["clr"][keep] / max(waves["clr"]), label="clear (scaled)", linewidth=0.8)
+    axis.axhline(code * 1.2 / 256, color="grey", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("time from one period before the clear (us)")
+    axis.set_ylabel("volts")
+    axis.set_title(f"fast frame of code {code} after code {CODES[CODES.index(code) - 1]}, corner {folder.name} (extracted core)")
+    axis.legend(loc="upper left", fontsize=7)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "frame_fast.png")
+    plt.close(fig)
+
+
+def linearity(folder, out):
+    """The model's DNL and INL over 256 codes in both modes at its trim codes."""
+    path = folder / "model_transfer.csv"
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no model transfer curve")
+    with open(path) as stream:
+        rows = list(csv.DictReader(stream))
+    fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100, sharex=True)
+    for mode in ("fast", "slow"):
+        picked = [row for row in rows if row["mode"] == mode]
+        if len(picked) != 256:
+            raise measure.MeasurementError(f"{path}: {len(picked)} codes in {mode} mode")
+        codes = [int(row["code"]) for row in picked]
+        label = f"{mode}, trim {picked[0]['trim']}"
+        axes[0].step(codes, [float(row["dnl_lsb"]) for row in picked], where="mid", linewidth=0.8, label=label)
+        axes[1].plot(codes, [float(row["inl_lsb"]) for row in picked], linewidth=0.8, label=label)
+    for axis, name in zip(axes, ("DNL (LSB)", "INL (LSB)")):
+        axis.axhline(0.5, color="grey", linewidth=0.6)
+        axis.axhline(-0.5, color="grey", linewidth=0.6)
+        axis.set_ylabel(name)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    axes[0].set_title(f"model over 256 codes, corner {folder.name}, parameters from the extracted core")
+    axes[1].set_xlabel("code")
+    fig.tight_layout()
+    fig.savefig(out / "linearity.png")
     plt.close(fig)
 
 
@@ -48,7 +105,7 @@ def errors(folder, out):
     axis.set_xticks(list(positions), [str(code) for code in CODES], rotation=60)
     axis.set_xlabel("code")
     axis.set_ylabel("code error (LSB)")
-    axis.set_title(f"code error at the held RC node, corner {folder.name} (schematic)")
+    axis.set_title(f"code error at the held RC node, corner {folder.name} (extracted core)")
     axis.legend()
     axis.grid(alpha=0.3, axis="y")
     fig.tight_layout()
@@ -57,14 +114,16 @@ def errors(folder, out):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    folder, out = Path(argv[0]), Path(argv[1])
+    folder, model, out = map(Path, argv)
     if len(WAVES) != len(NAMES):
         raise measure.MeasurementError("the plot reads other waveforms than the dac bench writes")
     conversion(folder, out)
+    frame(folder, out)
     errors(folder, out)
+    linearity(model, out)
     return 0
 
 

@@ -13,6 +13,18 @@ from model import blocks, relaxation
 JITTER = 100e-12
 
 
+def write_transfer(folder, core, picks):
+    """The model's 256 codes in each mode at its trim, for the datasheet's plots."""
+    rows = ["mode,trim,code,held_v,code_error_lsb,dnl_lsb,inl_lsb"]
+    for mode, trim in picks.items():
+        held = relaxation.transfer(core, mode, trim)
+        errors, steps, bends = relaxation.code_error(held, core.vref), relaxation.dnl(held), relaxation.inl(held)
+        for code in range(relaxation.CODES):
+            step = steps[code - 1] if code else 0.0
+            rows.append(f"{mode},{trim},{code},{held[code]:.9g},{errors[code]:.6g},{step:.6g},{bends[code]:.6g}")
+    (folder / "model_transfer.csv").write_text("\n".join(rows) + "\n")
+
+
 def model_figures(core, fits):
     figures = {"c_base_pf": core.c_base * 1e12}
     for bit, value in enumerate(core.c_trim):
@@ -44,8 +56,10 @@ def model_figures(core, fits):
         tau = relaxation.Network(core, mode, trim)
         figures[f"{mode}_t_over_tau_step_pct"] = 100 * (core.capacitance(min(trim + 1, 255)) - core.capacitance(trim)) / tau.total()
         for part in relaxation.PARTS:
-            other = relaxation.transfer(relaxation.without(core, part), mode, trim)
-            figures[f"{mode}_dnl_without_{part}_lsb"] = relaxation.worst(relaxation.dnl(other))[0]
+            other = relaxation.without(core, part)
+            retrimmed = relaxation.pick_trim(other, mode)
+            figures[f"{mode}_dnl_without_{part}_lsb"] = relaxation.worst(relaxation.dnl(relaxation.transfer(other, mode, retrimmed)))[0]
+            figures[f"{mode}_trim_without_{part}"] = retrimmed
         figures[f"{mode}_ktc_noise_lsb"] = relaxation.ktc_noise_lsb(core, trim)
         figures[f"{mode}_jitter_100ps_lsb"] = float(relaxation.jitter_lsb(core, mode, trim, JITTER).max())
     figures["max_dnl_lsb"] = max(figures["fast_dnl_lsb"], figures["slow_dnl_lsb"])
@@ -56,6 +70,7 @@ def main():
     setting = spice.Setting()
     core, fits = blocks.simulate(setting)
     figures, picks = model_figures(core, fits)
+    write_transfer(setting.folder, core, picks)
     with ThreadPoolExecutor(2) as pool:
         measured = dict(zip(picks, pool.map(lambda mode: dac.core_errors(setting, mode, picks[mode], dac.CODES), picks)))
     gaps = []

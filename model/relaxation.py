@@ -133,7 +133,7 @@ class Network:
         return float(self.c.sum())
 
 
-def convert(core, mode, trim, codes, previous=None, release=True, leakage=True):
+def convert(core, mode, trim, codes, previous=None, release=True, leakage=True, matrices=None):
     """Held V(rc) of each code at the sample instant, SAMPLE periods after the release.
 
     previous holds the value held before each frame, which the clear leaves as clear_residual of itself.
@@ -141,8 +141,7 @@ def convert(core, mode, trim, codes, previous=None, release=True, leakage=True):
     codes = np.asarray(codes, dtype=int)
     if np.any((codes < 0) | (codes >= CODES)):
         raise ModelError("a code is outside 0 to 255")
-    network = Network(core, mode, trim)
-    up, down, hold = network.step(network.driven.r_up), network.step(network.driven.r_down), network.hold()
+    network, up, down, hold = matrices or periods(core, mode, trim)
     before = np.zeros(len(codes)) if previous is None else np.asarray(previous, dtype=float)
     state = np.outer(np.ones(network.size), core.clear_residual * before)
     for bit in range(BITS):
@@ -159,6 +158,12 @@ def convert(core, mode, trim, codes, previous=None, release=True, leakage=True):
     return held
 
 
+def periods(core, mode, trim):
+    """The network and its state matrices over a period pulling up, a period pulling down, and the hold."""
+    network = Network(core, mode, trim)
+    return network, network.step(network.driven.r_up), network.step(network.driven.r_down), network.hold()
+
+
 def sequence(core, mode, trim, codes, **switches):
     """Codes converted back to back, each frame starting from the one before."""
     held, previous = [], 0.0
@@ -170,9 +175,9 @@ def sequence(core, mode, trim, codes, **switches):
 
 def transfer(core, mode, trim, **switches):
     """Held V(rc) of all 256 codes, each converted after itself."""
-    codes = np.arange(CODES)
-    first = convert(core, mode, trim, codes, **switches)
-    return convert(core, mode, trim, codes, first, **switches)
+    codes, matrices = np.arange(CODES), periods(core, mode, trim)
+    first = convert(core, mode, trim, codes, matrices=matrices, **switches)
+    return convert(core, mode, trim, codes, first, matrices=matrices, **switches)
 
 
 def code_error(held, vref, codes=None):
@@ -207,15 +212,26 @@ def worst(values):
     return float(abs(values[index])), index
 
 
-def pick_trim(core, mode, trims=range(CODES)):
-    """The trim code with the smallest largest |DNL|, the smaller largest |code error| breaking ties."""
-    scores = {}
-    for trim in trims:
-        held = transfer(core, mode, trim)
-        scores[trim] = (round(worst(dnl(held))[0], 4), worst(code_error(held, core.vref))[0])
-    if not scores:
+def pick_trim(core, mode, trims=range(CODES), coarse=8):
+    """The trim code with the smallest largest |DNL|, the smaller largest |code error| breaking ties.
+
+    The largest |DNL| falls and rises once across the trim range, so every coarse-th code is tried first and the
+    codes around the best of them after.
+    """
+    trims = list(trims)
+    if not trims:
         raise ModelError("no trim code to pick from")
-    return min(scores, key=scores.get)
+    scores = {}
+
+    def score(trim):
+        if trim not in scores:
+            held = transfer(core, mode, trim)
+            scores[trim] = (round(worst(dnl(held))[0], 4), worst(code_error(held, core.vref))[0])
+        return scores[trim]
+
+    best = min(trims[::coarse] + trims[-1:], key=score)
+    near = [trim for trim in trims if abs(trim - best) < coarse]
+    return min(near, key=score)
 
 
 def ktc_noise_lsb(core, trim):
