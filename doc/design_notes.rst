@@ -655,6 +655,33 @@ Steps between neighbouring bench codes on the extraction
    part alone explains, and its cause is not found yet. The row stays listed in ``signoff/pending`` with its best
    figure.
 
+Model
+-----
+
+Agreement with the core in fast mode
+   The ``model`` bench compares the model's code errors at the 16 bench codes with a core-level transistor run at
+   the model's trim codes, the buffer and bias loading the RC node as in the product. Slow mode agreed within
+   0.09 LSB at tt, 0.10 LSB at the slow corner and 0.09 LSB at the fast corner, and fast mode missed at 0.67, 0.81
+   and 0.58 LSB (``signoff sim signoff/bourdac.toml model --corner tt,slow,fast``, commit 03ef7d1, extracted core).
+   The same core run with a linear 40 fF capacitor in place of the buffer converts smoothly, with steps of 0.04 LSB
+   or less at 63/64 and 191/192, so the gap is the buffer's. In fast mode the buffer lags V(rc) by hundreds of
+   millivolts while bits are driven, one device of each input pair turns off, and the gate charge of the input
+   devices tied to RC moves with that imbalance. At the sample instant, 0.98 of a period after the release, the
+   buffer has not settled, and V(rc) carries up to 0.7 LSB that depends on the codes before. Three attempts are
+   recorded.
+
+   1. The core alone as the model's network (line sections, driver resistances, release charges, trim array,
+      clear residual, leakage): 0.67 LSB at tt, the figures above.
+   2. A linear buffer term, the input capacitance that the output bootstraps (61 fF at tt in fast mode, from the
+      buffer's input admittance against its gain at 10 kHz to 10 MHz) with a one-pole output at 1.6 MHz. No driver
+      resistance then reproduced the transistor's one-period discharge at trim code 0: the slewing buffer
+      bootstraps its input while it slews, which a linear term cannot show.
+   3. The five fast-path parameters (pull-up and pull-down resistance, line capacitance, both release charges)
+      fitted by least squares to the core's own 16 code errors at tt, as a bound on any linear core model: the
+      largest remaining gap is 0.32 LSB.
+
+   The cause is in the buffer, and the same charge sets the whole DAC's ``bench_dnl`` row.
+
 Crossings
 ---------
 

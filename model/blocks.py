@@ -172,18 +172,13 @@ def path_figures(waves, period, vref):
         return measure.value_at(time, leg, half), measure.value_at(time, rc, half), slope
 
     figures = {}
-    begin = edge(1, True)
-    figures["up_start"] = measure.value_at(time, rc, begin)
-    figures["up_end"] = before(2, begin, 1)
-    figures["up_leg"], figures["up_rc"], figures["up_slope"] = middle(begin)
-    figures["jump_up_half"] = jump(2, begin, 1)
-    figures["jump_up_full"] = jump(4, at[3], 16)
-    begin = edge(5, False)
-    figures["down_start"] = measure.value_at(time, rc, begin)
-    figures["down_end"] = before(6, begin, 1)
-    figures["down_leg"], figures["down_rc"], figures["down_slope"] = middle(begin)
-    figures["jump_down_half"] = jump(6, begin, 1)
-    figures["jump_down_full"] = jump(8, at[7], 16)
+    for name, step, rising in (("up", 1, True), ("down", 5, False)):
+        begin = edge(step, rising)
+        figures[f"{name}_start"] = measure.value_at(time, rc, begin)
+        figures[f"{name}_end"] = before(step + 1, begin, 1)
+        figures[f"{name}_leg"], figures[f"{name}_rc"], figures[f"{name}_slope"] = middle(begin)
+        figures[f"jump_{name}_half"] = jump(step + 1, begin, 1)
+        figures[f"jump_{name}_full"] = jump(step + 3, at[step + 2], 16)
     figures["clear_from"] = measure.value_at(time, rc, at[10] - 0.2e-9)
     figures["clear_left"] = measure.value_at(time, rc, at[11] - 0.2e-9)
     for key, value in figures.items():

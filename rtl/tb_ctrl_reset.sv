@@ -41,6 +41,16 @@ module tb_ctrl_reset;
         end
     endtask
 
+    task automatic frame(logic [7:0] frame_code, logic frame_speed, logic [7:0] frame_trim);
+        code = frame_code;
+        speed = frame_speed;
+        trim = frame_trim;
+        start = 1'b1;
+        tick();
+        start = 1'b0;
+        tick(12);
+    endtask
+
     initial begin
         unknown = '0;
 
@@ -63,20 +73,8 @@ module tb_ctrl_reset;
         #10 tick(4);
 
         // one frame in each mode
-        code = 8'h96;
-        speed = 1'b1;
-        trim = 8'h3c;
-        start = 1'b1;
-        tick();
-        start = 1'b0;
-        tick(12);
-        code = 8'h69;
-        speed = 1'b0;
-        trim = 8'hc3;
-        start = 1'b1;
-        tick();
-        start = 1'b0;
-        tick(12);
+        frame(8'h96, 1'b1, 8'h3c);
+        frame(8'h69, 1'b0, 8'hc3);
 
         for (int i = 0; i < OUTPUTS; i++)
             if (unknown[i])
