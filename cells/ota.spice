@@ -94,13 +94,29 @@ xpx4 OUT gc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 xcs s1 gc fs VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt so the cascode keeps the folded nodes in saturation at 1.62 V
 xco o1 gc fo VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* nmos input pair, conducts for codes above about 0.45 V
-x1a fo INP tn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, w*l = 18 um2 for offset
-x1b fs INN tn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* input followers
+* The pairs' gate charge moves with the loop's lag while the bits are driven, so each input goes through a follower
+* that keeps it off the RC node. Both followers carry the same current at the same level, so their vgs cancels.
+xfp0 VDD INP fp VSS sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ native, so the source sits above the gate and the sink keeps its headroom at code 8; l=0.9 is the model's longest
+xfp1 VDD INP fp VSS sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ two devices, 144 um2 a side, for about 0.8 mV of offset between the followers
+xfn0 VDD INN fn VSS sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xfn1 VDD INN fn VSS sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* follower sinks, four units slow and forty fast
+xsp fp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units as one device, the slow-mode current
+xspx fpx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ thirty-six units more in fast mode, about 1 uA in all at tt, which drives the pairs' 0.15 pF at 6 V/us against the RC node's 4 V/us
+xssp fp SPEED fpx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed switch
+xsn fn IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnx fnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xssn fn SPEED fnx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nmos input pair, conducts for inputs above about 0.45 V
+x1a fo fp tn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, w*l = 18 um2 for offset
+x1b fs fn tn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * pmos input pair, conducts for codes below about 1 V
-x2a o1 INP tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w*l = 18 um2, above the 11 um2 the offset target needs
-x2b s1 INN tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+x2a o1 fp tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w*l = 18 um2, above the 11 um2 the offset target needs
+x2b s1 fn tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos pair load mirror
 xm3 s1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=16 keeps its offset share low at code 8, where only the pmos pair conducts; w=0.42 stalled the transient at the slow corner
@@ -115,6 +131,6 @@ xrzs z1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ about 340 kohm more in s
 xsz z1 SPEED cz VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the slow-mode part of the resistor when SPEED is high
 xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ about 0.9 pF, the least that keeps the phase margin at the fast corner where both pairs conduct
 
-xwires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT ota_wires
+xwires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT fp fn fpx fnx ota_wires
 
 .ends ota

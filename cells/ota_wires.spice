@@ -5,10 +5,10 @@
 * body capacitance (55 aF/um on each long edge), which the kit's model leaves out,
 * half at each end.
 
-.subckt ota_wires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT
+.subckt ota_wires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT fp fn fpx fnx
 
 * gate buses
-cIREF IREF VSS 12f
+cIREF IREF VSS 16f
 cpb pb VSS 5f
 cpf pf VSS 3f
 cgc gc VSS 4f
@@ -18,6 +18,8 @@ cs1 s1 VSS 2f
 ctnx tnx VSS 5f
 cpbx pbx VSS 3f
 cpfx pfx VSS 3f
+cfpx fpx VSS 4f
+cfnx fnx VSS 4f
 
 * local nodes
 ctn tn VSS 2f
@@ -30,6 +32,8 @@ cfom fom VSS 2f
 cINP INP VSS 3f
 cINN INN VSS 3f
 cOUT OUT VSS 4f
+cfp fp VSS 3f
+cfn fn VSS 3f
 
 * zero resistor body, l = 90 um and 360 um
 .param fast_edge = {2*(90+2.08)*0.055f*sw_fox_poly_cap/2}

@@ -5,7 +5,7 @@ bourdac converts an 8-bit code to a held voltage by relaxation. The driver charg
 of a res_high_po line (fast mode) or through the other ten sections (slow mode), from VREF for a 1 and to VSS for a
 0, one bit per period, LSB first. With the period equal to τ ln2 each earlier bit is halved before the next one
 arrives, so after eight periods the RC node holds code × VREF/256. Accuracy rests on T/τ, which an 8-bit capacitor
-trim sets at each corner. A two-stage Miller buffer with complementary input pairs copies the RC node to VOUT.
+trim sets at each corner. A two-stage Miller buffer with complementary input pairs, behind a matched pair of native source followers, copies the RC node to VOUT.
 
 Pins
 ----

@@ -593,6 +593,56 @@ Wire loads
    and degeneration resistors, which the kit's model leaves out. They moved the worst phase margin from 66.7 to
    66.2 deg.
 
+Input followers
+---------------
+
+The OTA's inputs now go through a pair of matched source followers inside ``cells/ota.spice``: INP drives the follower
+into the pairs' non-inverting gates, INN the one into their inverting gates. Each follower is two native
+``nfet_03v3_nvt`` devices of 80/0.9 µm (0.9 µm is the longest length the kit's model covers) with a sink of four bias
+units in slow mode and forty in fast mode, about 0.1 and 1 µA at tt. The native device's vgs is negative at this
+current density, so its source sits 66 to 180 mV above the gate at code 8 over the corners and the sink keeps its
+headroom at 1.62 V. ``nfet_05v0_nvt`` has a vgs of +0.1 to +0.2 V here and would put the sink in triode at the low
+codes. The figures below come from the commit that adds the followers, with the buffer from its schematic and estimated
+wire loads (3 fF on each follower output, 4 fF on each switched sink row, and the IREF bus from 12 to 16 fF for the longer row) and the core from
+its extraction.
+
+Follower current
+   The pairs' gates load each follower with about 0.15 pF (cgg of the nmos and pmos input devices at tt), so the
+   1 µA sink pulls them down at about 6 V/µs, against the RC node's 4 V/µs. In an own test of the unity-gain
+   buffer with 1 V steps of 4 V/µs, a single 40/0.9 µm follower moved 14 to 27 mV from its static level and did not
+   slew. Its time constant is about 5 ns. The followers add 2.0 µA in fast mode and 0.2 µA in slow mode (``loop``
+   bench at tt, code 128: 5.61 and 0.933 µA against 3.61 and 0.733 µA), about 3.6 and 0.36 µW at 1.8 V.
+
+Offset of the first follower size
+   With one 40/0.9 µm device a side, the ``offset`` bench at tt gave 4.98 mV at code 8 in slow mode (limit 4 mV).
+   With four such devices a side 3.64 mV, and with two of 80/0.9 µm (the same area) 4.48 mV. The two equal areas
+   differ by more than the follower's own part, because the added devices change the mismatch draws of the whole
+   buffer. Three checks show where the offset comes from. Over 200 copies at tt, one 40/0.9 µm follower has a
+   sigma of 1.19 mV and one pair of 80/0.9 µm devices 0.58 mV. Over 150 samples (``signoff sim
+   signoff/bourdac.toml offset --corner tt --at code=8 --samples 150``) the buffer without followers has 3.58 mV in
+   slow mode and 2.45 mV in fast mode, and with followers 4.32 and 3.29 mV. Over 60 copies at code 8 in slow mode,
+   an own run with the mismatch of the followers and their sinks turned off gives 3.75 mV against 3.92 mV with it.
+   The 2.93 mV that the 30-sample row gave before the followers is therefore a low draw of a buffer whose own sigma
+   at code 8 in slow mode is about 3.6 to 3.8 mV. The followers add about 1 mV to that, which the 30-sample row
+   shows as 4.48 mV. The row stays missed until the offset of the OTA itself at code 8 comes down.
+
+Agreement with the model
+   ``signoff sim signoff/bourdac.toml model --corner tt`` with the single 40/0.9 µm followers gave a fast-mode
+   agreement of 0.155 LSB and a slow-mode agreement of 0.086 LSB, against 0.67 and 0.09 LSB without followers. With
+   the 80/0.9 µm pairs (``--corner tt,slow,fast``) the fast and slow agreements are 0.165 and 0.111 LSB at tt, 0.190
+   and 0.128 LSB at the slow corner and 0.204 and 0.109 LSB at the fast corner. The gap that remains has the same
+   sign pattern in both modes: the core on transistors lies above the model by 0.06 to 0.20 LSB at codes that end
+   in a run of ones (7, 15, 31, 63, 191) and below it by 0.07 to 0.20 LSB at 64, 128 or 192. Whether it comes from
+   the buffer or from the core has not been separated yet.
+
+Other buffer rows with the followers
+   Phase margin is at least 69.6 deg at tt, 74.2 deg at the slow corner and 65.7 deg at the fast corner (fast mode,
+   code 128), and the GBW at tt, code 128 is 1.00 MHz from 1.20 MHz. VOUT settles in at most 3.59 µs in fast mode and
+   19.6 µs in slow mode, the hold drift is 0.193 LSB at the fast corner (code 255) and the drift after the mode
+   change 0.081 LSB (``hold --corner tt,slow,fast``). The bias rows hold (113 to 181 nA, start-up within 2.13 µs,
+   VOUT within 0.73 mV of its input). The input capacitance changes by at most 19.1 fF from 50 mV to 1.2 V (slow
+   corner, fast mode), from 43.1 fF (``loop startup cin --corner tt,slow,fast``).
+
 Logic
 -----
 
