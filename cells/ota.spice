@@ -119,18 +119,22 @@ x2a o1 fp tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=
 x2b s1 fn tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos pair load mirror
-xm3 s1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=16 keeps its offset share low at code 8, where only the pmos pair conducts; w=0.42 stalled the transient at the slow corner
-xm4 o1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* At code 8 the mirror carries the folding current as well as the pair's, three times the pair's current, so its
+* share of the offset is the largest. Two l=20 in series at w=1 run it near strong inversion, where that share falls.
+xm30 s1 s1 m3m1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=20 is the model's longest; w=0.42 stalled the transient at the slow corner
+xm31 m3m1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm40 o1 s1 m4m1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm41 m4m1 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
 xo0 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common source, l=1 for gain at a few uA
 
 * miller compensation with nulling resistor
-xrzf o1 z1 VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ about 85 kohm, well above 1/gm of the second stage in fast mode, which moves the zero into the left half-plane near the output pole
+xrzf o1 z1 VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ about 140 kohm, well above 1/gm of the second stage in fast mode; the zero in the left half-plane also offsets the lag of the slower load mirror
 xrzs z1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ about 340 kohm more in slow mode, where the second-stage gm is a sixth; the same poly as the bias resistor, so the zero tracks 1/gm over the corners
 xsz z1 SPEED cz VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the slow-mode part of the resistor when SPEED is high
 xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ about 0.9 pF, the least that keeps the phase margin at the fast corner where both pairs conduct
 
-xwires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT fp fn fpx fnx ota_wires
+xwires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT fp fn fpx fnx m3m1 m4m1 ota_wires
 
 .ends ota

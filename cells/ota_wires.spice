@@ -5,7 +5,7 @@
 * body capacitance (55 aF/um on each long edge), which the kit's model leaves out,
 * half at each end.
 
-.subckt ota_wires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT fp fn fpx fnx
+.subckt ota_wires VSS IREF tn tnx pb pbx pf pfx pfm gc tp fs fsm fo fom s1 o1 z1 cz INP INN OUT fp fn fpx fnx m3m1 m4m1
 
 * gate buses
 cIREF IREF VSS 16f
@@ -34,9 +34,11 @@ cINN INN VSS 3f
 cOUT OUT VSS 4f
 cfp fp VSS 3f
 cfn fn VSS 3f
+cm3m1 m3m1 VSS 1f
+cm4m1 m4m1 VSS 1f
 
-* zero resistor body, l = 90 um and 360 um
-.param fast_edge = {2*(90+2.08)*0.055f*sw_fox_poly_cap/2}
+* zero resistor body, l = 150 um and 360 um
+.param fast_edge = {2*(150+2.08)*0.055f*sw_fox_poly_cap/2}
 .param slow_edge = {2*(360+2.08)*0.055f*sw_fox_poly_cap/2}
 co1 o1 VSS {2f+fast_edge}
 cz1 z1 VSS {fast_edge+slow_edge}
