@@ -104,7 +104,7 @@ xfn1 VDD INN fn VSS sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 ad=23.2 as=23.2 pd=16
 
 * follower sinks, four units slow and forty fast
 xsp fp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units as one device, the slow-mode current
-xspx fpx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ thirty-six units more in fast mode, about 1 uA in all at tt, which drives the pairs' 0.15 pF at 6 V/us against the RC node's 4 V/us
+xspx fpx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ thirty-six units more in fast mode, about 1 uA in all at tt, which drives the pairs' 0.19 pF at 5 V/us against the RC node's 4 V/us
 xssp fp SPEED fpx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed switch
 xsn fn IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsnx fnx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
@@ -115,8 +115,8 @@ x1a fo fp tn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=
 x1b fs fn tn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * pmos input pair, conducts for codes below about 1 V
-x2a o1 fp tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w*l = 18 um2, above the 11 um2 the offset target needs
-x2b s1 fn tp VDD sky130_fd_pr__pfet_01v8 w=8 l=2.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+x2a o1 fp tp VDD sky130_fd_pr__pfet_01v8 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w*l = 28 um2; its gate loads only the follower, which still pulls the pairs at about 5 V/us
+x2b s1 fn tp VDD sky130_fd_pr__pfet_01v8 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos pair load mirror
 * At code 8 the mirror carries the folding current as well as the pair's, three times the pair's current, so its

@@ -635,6 +635,32 @@ Agreement with the model
    in a run of ones (7, 15, 31, 63, 191) and below it by 0.07 to 0.20 LSB at 64, 128 or 192. Whether it comes from
    the buffer or from the core has not been separated yet.
 
+Offset of the load mirror and the pair
+   The split comes from an own bench at tt, code 8, slow mode: copies of the buffer in one operating point, with the
+   mismatch of every device turned off except in one group (100 copies a group, fixed seed). The NMOS load mirror
+   gives 2.98 mV, the PMOS pair 2.0 to 2.3 mV, the folding sources 1.11 mV, the followers and their sinks 0.95 mV and
+   all the rest 0.18 mV, against 3.75 mV over 150 copies with every group on. At code 8 the mirror carries the
+   folding current as well as the pair's, 61 nA against 21 nA, and its gm is 1.18 µS against the pair's 0.38 µS,
+   so its share is three times its own Vth mismatch. Two steps were taken, each run with ``signoff sim
+   signoff/bourdac.toml offset --corner tt`` (30 samples) and the same with ``--at code=8 --samples 150``.
+
+   1. Each mirror device as two of 1/20 µm in series (20 µm is the model's longest), near strong inversion, where its
+      gm over current falls. Alone this took the phase margin at tt, code 128, fast mode from 69.6 to 60.4 deg (own
+      copy of the loop deck), so the fast-mode zero resistor goes from 90 to 150 µm (about 140 kohm), which gives
+      73.3 deg back. Three in series put s1 within 0.09 V of the pair's tail at the fast corner, code 8, fast mode,
+      and halved the GBW there. With two: 3.78 mV on the 30-sample row and 3.62 mV over 150 samples at code 8 in slow
+      mode (3.24 mV over 150 copies in the own bench), commit df7521f.
+   2. The PMOS pair from 8/2.25 to 8/3.5 µm. It stays in weak inversion, so its gm at code 8 hardly changes (3.54
+      against 3.62 µS in fast mode); at code 128 it carries 8% less current, which lowers the GBW. Its gate now
+      loads only the followers: each follower drives about 0.19 pF instead of 0.15 pF at code 128, which its 1 µA sink
+      pulls down at about 5 V/µs, against the RC node's 4 V/µs. The row gives 3.62, 2.56, 2.38, 1.97, 3.02 and
+      2.71 mV at codes 8, 128 and 255 in slow and fast mode, and 150 samples give 3.41 mV in slow mode and 2.51 mV
+      in fast mode at code 8.
+
+   The 150-sample sigma is still about 0.1 mV above the 3.3 mV target. By difference the mirror now gives about
+   2.0 mV and, by its area, the pair about 1.7 mV; the folding sources (1.1 mV) and the followers (0.95 mV) are the
+   next groups to size.
+
 Other buffer rows with the followers
    Phase margin is at least 69.6 deg at tt, 74.2 deg at the slow corner and 65.7 deg at the fast corner (fast mode,
    code 128), and the GBW at tt, code 128 is 1.00 MHz from 1.20 MHz. VOUT settles in at most 3.59 µs in fast mode and
@@ -642,6 +668,17 @@ Other buffer rows with the followers
    change 0.081 LSB (``hold --corner tt,slow,fast``). The bias rows hold (113 to 181 nA, start-up within 2.13 µs,
    VOUT within 0.73 mV of its input). The input capacitance changes by at most 19.1 fF from 50 mV to 1.2 V (slow
    corner, fast mode), from 43.1 fF (``loop startup cin --corner tt,slow,fast``).
+
+Other buffer rows after the offset steps
+   With both steps (``loop startup cin hold model --corner tt,slow,fast``) the phase margin is at least 69.4 deg at
+   tt, 70.9 deg at the slow corner and 66.4 deg at the fast corner (code 128, slow mode), and the GBW at tt, code 128,
+   fast mode is 0.85 MHz from 1.00 MHz. The loop gain at code 8 in fast mode is 44.9 dB at tt and 32.2 dB at the
+   fast corner. VOUT settles in at most 3.06 µs in fast mode and 18.5 µs in slow mode, the hold drift is 0.196 LSB
+   at the fast corner (code 255) and the drift after the mode change 0.081 LSB. The bias rows hold (113 to 181 nA,
+   start-up within 2.13 µs), VOUT ends within 1.23 mV of its input after start-up (0.73 mV before), and the input
+   capacitance changes by at most 19.0 fF. The fast and slow agreements with the model are 0.163 and 0.111 LSB at
+   tt, 0.188 and 0.126 LSB at the slow corner and 0.206 and 0.110 LSB at the fast corner. The buffer draws 5.58 µA
+   in fast mode and 0.933 µA in slow mode (``loop`` bench at tt, code 128), against 5.61 and 0.933 µA before.
 
 Logic
 -----
