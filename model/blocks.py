@@ -21,8 +21,8 @@ FREQUENCY = 1e4
 
 # one run per path and trim code, in periods from START
 START = 2
-SCHEDULE = [("clear", 1), ("up", 1), ("off", 2), ("up", 16), ("off", 2), ("down", 1), ("off", 2),
-            ("down", 16), ("off", 2), ("up", 16), ("clear", 1), ("off", 1)]
+SCHEDULE = [("clear", 1), ("up", 1), ("off", 2), ("up", 12), ("off", 2), ("down", 1), ("off", 2),
+            ("down", 12), ("off", 2), ("up", 12), ("clear", 1), ("off", 1)]
 
 
 def instants(schedule=SCHEDULE):
@@ -41,45 +41,50 @@ def capacitance_codes():
 
 
 def capacitance_deck(setting):
+    """Bare cores at each trim code of interest for the trim array, and one core loaded by its buffer in each mode."""
     lines = setting.head("* bourdac core, RC node capacitance by trim bit, and hold leakage")
     lines += [f"vdd_dac VDD 0 {setting.vdd:g}", "vss_dac VSS 0 0", f"vdd_bench VDD_BENCH 0 {setting.vdd:g}",
               f"vref_src VREF_SRC 0 {setting.vref:g}", "rvref VREF_SRC VREF 20"]
     lines += Signal("LOW", 0).lines(setting.vdd) + Signal("HIGH", 1).lines(setting.vdd)
-    probes = []
+    loaded, bare = [], []
+    for trim in capacitance_codes():
+        bare.append(f"code{trim}")
     for mode in PERIOD:
+        loaded.append(f"{mode}0")
+    for name in bare + loaded:
+        trim = int(name[4:]) if name in bare else 0
+        switches = " ".join("HIGH" if value else "LOW" for value in bits(trim))
+        lines += [f"xcore_{name} VDD VSS VREF LOW LOW LOW LOW LOW {switches} rc_{name} core",
+                  f"vrc_{name} rc_{name} 0 dc {setting.vref / 2:g} ac 1"]
+    for name, mode in zip(loaded, PERIOD):
         speed = "HIGH" if SPEED[mode] else "LOW"
-        for trim in capacitance_codes():
-            name = f"{mode}{trim}"
-            switches = " ".join("HIGH" if value else "LOW" for value in bits(trim))
-            lines += [f"xcore_{name} VDD VSS VREF LOW LOW LOW LOW LOW {switches} rc_{name} core",
-                      f"xbias_{name} VDD VSS iref_{name} bias",
-                      f"xota_{name} VDD VSS rc_{name} vout_{name} vout_{name} iref_{name} {speed} ota",
-                      f"cload_{name} vout_{name} VSS {LOAD}",
-                      f"vrc_{name} rc_{name} 0 dc {setting.vref / 2:g} ac 1"]
-            probes.append(name)
+        lines += [f"xbias_{name} VDD VSS iref_{name} bias",
+                  f"xota_{name} VDD VSS rc_{name} vout_{name} vout_{name} iref_{name} {speed} ota",
+                  f"cload_{name} vout_{name} VSS {LOAD}"]
     omega = 2 * math.pi * FREQUENCY
+    probes = bare + loaded
     control = [".control", "set numdgt=12", "op"]
-    control += [f"print v(vout_{name})-v(rc_{name})" for name in probes]
+    control += [f"print v(vout_{name})-v(rc_{name})" for name in loaded]
     control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
     control += [f"let cap_{name} = -imag(i(vrc_{name}))/{omega:.12g}" for name in probes]
     control += [f"print cap_{name}" for name in probes]
-    first = probes[0]
     low, middle, high = LEAKAGE_VOLTS
-    control += [f"dc vrc_{first} {low:g} {high:g} {middle - low:g}", f"print i(vrc_{first})", ".endc"]
-    return lines + control, probes
+    control += [f"dc vrc_{loaded[0]} {low:g} {high:g} {middle - low:g}", f"print i(vrc_{loaded[0]})", ".endc"]
+    return lines + control, probes, loaded
 
 
 NUMBER = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
-def read_capacitance(text, probes):
-    """Capacitance of each core, the buffer offsets that show each buffer is biased, and the leakage points."""
+def read_capacitance(text, probes, loaded):
+    """Capacitance of each core, the offsets that show each buffer is biased, and the leakage points."""
     capacitance, offsets = {}, {}
     for name in probes:
         found = re.findall(rf"^cap_{name}\s*=\s*{NUMBER}", text, re.M)
         if len(found) != 1:
             raise ModelError(f"no single capacitance printed for core {name}")
         capacitance[name] = float(found[0])
+    for name in loaded:
         found = re.findall(rf"^v\(vout_{name}\)-v\(rc_{name}\)\s*=\s*{NUMBER}", text, re.M)
         if len(found) != 1:
             raise ModelError(f"no buffer offset printed for core {name}")
@@ -95,9 +100,9 @@ def read_capacitance(text, probes):
 
 
 def trim_array(setting):
-    lines, probes = capacitance_deck(setting)
+    lines, probes, loaded = capacitance_deck(setting)
     text = spice.run(setting.folder, "model_capacitance", lines)
-    capacitance, offsets, leakage = read_capacitance(text, probes)
+    capacitance, offsets, leakage = read_capacitance(text, probes, loaded)
     for name, offset in offsets.items():
         if abs(offset) > 0.05:
             raise ModelError(f"buffer of core {name} sits {offset:.3g} V from its input: it is not biased")
@@ -134,7 +139,7 @@ def path_run(setting, mode, trim):
               "xbias VDD VSS IREF bias", "xota VDD VSS RC VOUT VOUT IREF SPEED ota"]
     for signal in schedule_signals(mode, trim):
         lines += signal.lines(setting.vdd)
-    lines += [f".save v(rc) v(xcore.{leg})", f".tran {period / 400:.6g} {stop * period:.9g} 0 {period / 400:.6g}",
+    lines += [f".save v(rc) v(xcore.{leg})", f".tran {period / 100:.6g} {stop * period:.9g} 0 {period / 100:.6g}",
               ".control", "run", f"wrdata {name}.txt v(rc) v(xcore.{leg})", ".endc"]
     spice.run(setting.folder, name, lines)
     return measure.read_wrdata(setting.folder / f"{name}.txt", ["rc", "leg"])
@@ -178,7 +183,7 @@ def path_figures(waves, period, vref):
         figures[f"{name}_end"] = before(step + 1, begin, 1)
         figures[f"{name}_leg"], figures[f"{name}_rc"], figures[f"{name}_slope"] = middle(begin)
         figures[f"jump_{name}_half"] = jump(step + 1, begin, 1)
-        figures[f"jump_{name}_full"] = jump(step + 3, at[step + 2], 16)
+        figures[f"jump_{name}_full"] = jump(step + 3, at[step + 2], SCHEDULE[step + 2][1])
     figures["clear_from"] = measure.value_at(time, rc, at[10] - 0.2e-9)
     figures["clear_left"] = measure.value_at(time, rc, at[11] - 0.2e-9)
     for key, value in figures.items():
@@ -229,7 +234,7 @@ def parameters(setting, capacitance, leakage, runs):
     """Core for the model from the trim array run and each path's runs at the two trim codes."""
     vref = setting.vref
     base = {mode: capacitance[f"{mode}0"] for mode in PERIOD}
-    c_trim = tuple(np.mean([capacitance[f"{mode}{1 << bit}"] - base[mode] for mode in PERIOD]) for bit in range(BITS))
+    c_trim = tuple(capacitance[f"code{1 << bit}"] - capacitance["code0"] for bit in range(BITS))
     if any(not value > 0 for value in c_trim):
         raise ModelError(f"a trim bit adds no capacitance: {c_trim}")
     total = {(mode, trim): base[mode] + sum(c_trim[bit] for bit in range(BITS) if trim >> bit & 1)

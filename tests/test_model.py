@@ -125,29 +125,34 @@ def test_bad_parameters_are_refused():
 # block results
 
 def capacitance_text():
-    names = [f"{mode}{trim}" for mode in ("fast", "slow") for trim in blocks.capacitance_codes()]
-    lines = [f"v(vout_{name})-v(rc_{name}) = -1.2e-04" for name in names]
-    lines += [f"cap_{name} = {6.7e-12 + 23e-15 * int(name.lstrip('fastlow')):.6e}" for name in names]
+    bare = [f"code{trim}" for trim in blocks.capacitance_codes()]
+    loaded = ["fast0", "slow0"]
+    lines = [f"v(vout_{name})-v(rc_{name}) = -1.2e-04" for name in loaded]
+    lines += [f"cap_{name} = {6.7e-12 + 23e-15 * int(name[4:]):.6e}" for name in bare]
+    lines += ["cap_fast0 = 6.72e-12", "cap_slow0 = 6.71e-12"]
     lines += ["Index   v-sweep   i(vrc_fast0)", "0\t1.0e-01\t-1.0e-13", "1\t6.0e-01\t-2.0e-13", "2\t1.1e+00\t-4.0e-13"]
-    return "\n".join(lines), names
+    return "\n".join(lines), bare + loaded, loaded
 
 
 def test_capacitance_run_is_read():
-    text, names = capacitance_text()
-    capacitance, offsets, leakage = blocks.read_capacitance(text, names)
-    assert capacitance["fast128"] - capacitance["fast0"] == pytest.approx(128 * 23e-15)
-    assert offsets["slow4"] == pytest.approx(-1.2e-4)
+    text, names, loaded = capacitance_text()
+    capacitance, offsets, leakage = blocks.read_capacitance(text, names, loaded)
+    assert capacitance["code128"] - capacitance["code0"] == pytest.approx(128 * 23e-15)
+    assert capacitance["fast0"] - capacitance["slow0"] == pytest.approx(1e-14)
+    assert offsets["slow0"] == pytest.approx(-1.2e-4)
     assert leakage == pytest.approx([-1e-13, -2e-13, -4e-13])
 
 
 def test_garbled_or_missing_capacitance_run_fails():
-    text, names = capacitance_text()
+    text, names, loaded = capacitance_text()
     with pytest.raises(ModelError):
-        blocks.read_capacitance(text.replace("cap_fast16 =", "cap_fast16 :"), names)
+        blocks.read_capacitance(text.replace("cap_code16 =", "cap_code16 :"), names, loaded)
     with pytest.raises(ModelError):
-        blocks.read_capacitance(text.replace("2\t1.1e+00\t-4.0e-13", ""), names)
+        blocks.read_capacitance(text.replace("2\t1.1e+00\t-4.0e-13", ""), names, loaded)
     with pytest.raises(ModelError):
-        blocks.read_capacitance(text + "\ncap_fast0 = 1e-12", names)
+        blocks.read_capacitance(text + "\ncap_fast0 = 1e-12", names, loaded)
+    with pytest.raises(ModelError):
+        blocks.read_capacitance(text.replace("v(vout_slow0)-v(rc_slow0)", "v(vout_slow0)"), names, loaded)
     with pytest.raises(measure.MeasurementError):
         measure.read_wrdata(CASES / "no_such_model_run.txt", ["rc", "leg"])
 
