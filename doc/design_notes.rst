@@ -739,8 +739,19 @@ Steps between neighbouring bench codes on the extraction
    at the end of the frame, and it moves the held value by up to about 0.6 LSB with the code's trajectory. The hold
    bench sees the same charge come back as V(rc) drift once VOUT settles (−0.30 LSB at ff, 70 C, 1.62 V, code 255).
    The remaining step at bit 6, about −0.85 LSB with the linear load, is larger than the code-dependent release
-   part alone explains, and its cause is not found yet. The row stays listed in ``signoff/pending`` with its best
-   figure.
+   part alone explains, and its cause is not found yet.
+
+   4. Native source followers between the buffer's inputs and its input pairs (Input followers) take the buffer's
+      input charge off the RC node, and the trim comes from the model: 0.58 LSB at tt, 0.67 LSB at the slow corner
+      and 0.57 LSB at the fast corner, all at 191 to 192 in fast mode, and 0.44 to 0.48 LSB in slow mode
+      (``signoff run signoff/bourdac.toml`` on commit 36fcd46). The fast-mode code error at tt fell from 0.70 to
+      0.40 LSB at the same trim code. The model now accounts for the step at bit 6 as well: the line charge returned
+      at release (``fast_c_line_ff``, 71 fF at tt, of which about 5 fF is the fast section's own body and the rest
+      sits on the driven leg) lengthens the MSB period alone, and the trim that minimises the largest DNL over 256
+      codes spreads it over the carries at 63/64, 127/128 and 191/192. With that charge switched off the model's
+      largest DNL falls from 0.29 to 0.08 LSB in fast mode at tt. Cutting it needs a smaller fast leg, drawn again.
+
+   The row stays listed in ``signoff/pending`` with its best figure.
 
 Model
 -----
@@ -767,7 +778,10 @@ Agreement with the core in fast mode
       fitted by least squares to the core's own 16 code errors at tt, as a bound on any linear core model: the
       largest remaining gap is 0.32 LSB.
 
-   The cause is in the buffer, and the same charge sets the whole DAC's ``bench_dnl`` row.
+   The cause is in the buffer, so the fix went there: matched native source followers between the buffer's inputs
+   and its input pairs (Input followers) keep the pairs' gate charge off the RC node. With them the fast and slow
+   agreements are 0.163 and 0.111 LSB at tt, 0.188 and 0.126 LSB at the slow corner and 0.206 and 0.110 LSB at the
+   fast corner (``signoff run signoff/bourdac.toml`` on commit 36fcd46, extracted core), and the row is met.
 
 Crossings
 ---------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had only the requirements and the plan, and a second reading
 of the plan and the specification added one case. The first cut (every block on transistors, schematic netlists)
 was reviewed from its netlists, benches and waveforms, which gave findings 12 to 18, and the plan's changes were read
-once more against the specification, which gave findings 19 to 23. Each finding below names its failing case, the
+once more against the specification, which gave findings 19 to 23. The model's first comparison with the core
+gave finding 24. Each finding below names its failing case, the
 fix taken, and the test or run that covers it. "Status" says where that test or run stands in the current tree; an item that is not
 built yet is also listed in ``signoff/pending``.
 
@@ -26,7 +27,8 @@ built yet is also listed in ``signoff/pending``.
        frames.
      - ``dac`` bench prints ``fast_frame_rate_ksps`` and ``slow_frame_rate_ksps`` from the CLR edges; the logic
        bench case with START held high
-     - 500 and 50 kS/s at tt (schematic); logic bench not built
+     - 500 and 50 kS/s at every corner (extracted core); the logic bench's back-to-back cases pass on the RTL and
+       the gate netlist
    * - 2
      - Logic clocking about 19 flops each period and a 1.5 MHz buffer pushed the fast-mode total to 21.5 to
        27 µW against 22 µW.
@@ -35,7 +37,8 @@ built yet is also listed in ``signoff/pending``.
        multiplexer, and the buffer GBW is about 1 MHz where both pairs conduct.
      - ``dac`` bench prints ``fast_ctrl_power_uw`` (ctrl's own VDD current, probed in the whole-DAC run);
        ``loop`` bench prints the buffer supply current
-     - ctrl 2.39 µW, total 17.40 µW at tt (extracted core, run on commit d4a1898)
+     - ctrl 2.41 µW, total 21.02 µW at tt (extracted core, run on commit 36fcd46, with the buffer's input
+       followers)
    * - 3
      - The 16 function codes draw 0.73 C VREF² per frame from VREF against 1.25 C VREF² averaged over all codes,
        so power taken on them reads about 3 µW low.
@@ -43,7 +46,7 @@ built yet is also listed in ``signoff/pending``.
      - Power is the whole DAC's VDD power on the 16 codes plus VREF power averaged over all 256 codes from the
        core in the same bench. Repeated code 171 is printed as the worst case.
      - ``dac`` bench prints VDD power, VREF power on the 16 codes, the 256-code VREF mean and code 171 apart
-     - VREF 4.86 µW on the 16 codes against 8.29 µW over 256 codes, fast, tt (extracted core)
+     - VREF 4.89 µW on the 16 codes against 8.32 µW over 256 codes, fast, tt (extracted core)
    * - 4
      - VOUT is still slewing when BUSY falls (code 255 after code 8 is 3.9 LSB off), so a hold window opened at
        BUSY reads settling as drift.
@@ -51,7 +54,7 @@ built yet is also listed in ``signoff/pending``.
      - The hold window opens once VOUT has settled to 0.1 LSB, after the far code was converted first. VOUT
        settling is stated in the pin table (5 µs fast, 50 µs slow).
      - ``hold`` bench prints ``settle_us`` and ``drift_lsb``; ``dac`` bench prints VOUT − V(rc) when BUSY falls
-     - settled within 2.75 µs (fast mode) and 17.6 µs (slow mode) at every corner; 0.202 LSB of drift at the fast
+     - settled within 3.06 µs (fast mode) and 18.5 µs (slow mode) at every corner; 0.196 LSB of drift at the fast
        corner (extracted core)
    * - 5
      - With heads, poly width, tc1 and the MIM edge term the τ spread is ×1.29 and ×0.755, which left 1 to 3% of
@@ -62,8 +65,8 @@ built yet is also listed in ``signoff/pending``.
      - ``tau`` bench at trim codes 0 and 255 at the slow and fast corners; the ``dac`` bench prints each mode's
        trim code
      - at code 0 on the slow corner τ is 6.5% (fast mode) and 6.9% (slow mode) below the τ needed, and at code
-       255 on the fast corner 9.3% and 8.9% above it (``tau`` bench, extracted core); the ``dac`` bench picks codes
-       23 to 26 at the slow corner and 206 to 210 at the fast corner
+       255 on the fast corner 9.3% and 8.9% above it (``tau`` bench, extracted core); the model picks codes 24
+       and 25 at the slow corner and 207 and 208 at the fast corner
    * - 6
      - With passives and transistors at opposite corners τ needs 0.70 to 1.42 of the typical C, beyond an 8-bit
        trim of ±30%.
@@ -79,8 +82,8 @@ built yet is also listed in ``signoff/pending``.
      - eats the DNL margin
      - C raised from 8 to 9 pF, DNL budgeted per mode, trim picked by the largest |DNL|, C toward 10 pF as the
        lever.
-     - model bench (DNL per mode, and one trim code either side of its pick)
-     - model not built
+     - model bench (DNL per mode at the trim it picks)
+     - largest |DNL| 0.407 LSB (slow corner, slow mode, model)
    * - 8
      - The kit's res_high_po model carries only the area part of the body capacitance, and Magic extracts none
        from the body, so benches and model would see about a quarter of the line capacitance.
@@ -98,20 +101,21 @@ built yet is also listed in ``signoff/pending``.
        change.
      - ``dac`` slow run converts code 255 fast, changes SPEED and TRIM while idle, then converts code 128 slow
        (``change_fast_error_lsb``, ``change_slow_error_lsb``); logic bench case writing TRIM mid-frame
-     - 0.258 and −0.108 LSB at tt (schematic); logic bench not built
+     - −0.048 and 0.038 LSB at tt (extracted core); the logic bench's cases of TRIM, CODE and SPEED changing
+       during a frame pass
    * - 10
      - The clear residual was budgeted at 0.10 LSB although an initial value is divided by 256, and the
        voltage-dependent capacitance entries were too low.
      - minor
      - Budget entries corrected (code error 0.82 LSB, DNL 0.37 LSB slow and 0.38 LSB fast).
      - model bench prints each contribution where it can be switched off
-     - model not built
+     - printed at every corner; the line charge at release dominates (Linearity in the datasheet)
    * - 11
      - The whole-DAC run takes about 6 minutes a mode, so the ``dac`` bench needs 12 to 13 minutes a corner.
      - minor
      - Budget restated at 13 minutes. Both modes run side by side in the bench.
      - ``dac`` bench prints ``cpu_s``
-     - 2611 s of CPU at tt on the extracted core; ``signoff run signoff/bourdac.toml`` took 16 minutes on 8 cores
+     - 3901 s of CPU at tt on the extracted core, with the model's block simulations (run on commit 36fcd46)
    * - 12
      - Release step. At the end of the MSB period the 1.8 V rise of the 32 µm leg PMOS gate had no path but the
        line into C: V(RC) jumped by +0.23 LSB after code 255 and −0.08 LSB after code 0 (fast, tt), and the leg's
@@ -125,7 +129,7 @@ built yet is also listed in ``signoff/pending``.
        the project's rows (0.1 LSB each jump, step 0.1 LSB fast and 0.05 LSB slow), ten mismatch samples at tt,
        the code-dependent part at codes 127 and 128; the same step rows in ``signoff/core.toml`` on the extracted
        core; ``bench_dnl``
-     - met on the extracted core at every corner (fast jumps 0.092 LSB, fast step 0.095 LSB, slow step 0.023 LSB worst); ``bench_dnl`` missed at 0.63 to 1.00 LSB and listed, see the design notes (Conversion); model term not built
+     - met on the extracted core at every corner (fast jumps 0.092 LSB, fast step 0.095 LSB, slow step 0.023 LSB worst); ``bench_dnl`` missed at 0.57 to 0.67 LSB and listed, see the design notes (Conversion); the model carries the line charge returned at release
    * - 13
      - An unselected trim group's bottom plate floats. A slow frame of code 255 at trim 224 and then a fast frame
        of code 8 at trim 222 (bit 5 turned off) drove that plate below VSS at the next clear, and its switch
@@ -152,7 +156,7 @@ built yet is also listed in ``signoff/pending``.
        bias current and VOUT − VIN.
      - project rows ``bias_current_low``, ``bias_current_high`` (100 to 200 nA) and ``startup_vout`` (10 mV) at both
        ramps and every corner; with the kick device disconnected both fail (0.003 nA, 259 mV)
-     - met at every corner (113 to 181 nA, 0.76 mV worst; schematic bias and buffer)
+     - met at every corner (113 to 181 nA, 1.23 mV worst; schematic bias and buffer)
    * - 16
      - VOUT settling was measured only at the fast corner in fast mode (4.97 µs), and slew into the Miller
        capacitor suggested about 8 µs fast and over 50 µs slow at the slow corner.
@@ -160,7 +164,7 @@ built yet is also listed in ``signoff/pending``.
      - An equal NMOS tail, a zero resistor that cancels the output pole and a smaller Miller capacitor.
      - ``hold`` bench: settling to 0.1 LSB after BUSY falls, code 8 after 255 and 255 after 8, both modes, held by
        the project's rows ``vout_settling_fast`` (5 µs) and ``vout_settling_slow`` (50 µs) at every corner
-     - 2.75 µs (fast mode) and 17.6 µs (slow mode) worst, met at every corner
+     - 3.06 µs (fast mode) and 18.5 µs (slow mode) worst, met at every corner
    * - 17
      - VOUT follows the conversion while BUSY is high, since each clear takes RC to 0 (fast, tt: VOUT falls from
        0.78 V to 0.30 V within the frame of code 192). A supply monitor or buck reference fed from VOUT sees the dip
@@ -169,7 +173,7 @@ built yet is also listed in ``signoff/pending``.
      - Stated in the datasheet with a waveform: consumers are blanked with BUSY. An output that holds through a
        conversion is later work.
      - datasheet waveform of VOUT across a conversion
-     - pin table states it; the waveform comes with the datasheet
+     - pin table states it; the datasheet shows one frame with VOUT
    * - 18
      - The driver's devices had no reasons for their sizes, the LVS-compared rcnet instantiated the simulation-only
        body capacitors, and some comments held history or a wrong current.
@@ -219,3 +223,15 @@ built yet is also listed in ``signoff/pending``.
        crowbar state.
      - ``supply`` bench
      - see 14
+   * - 24
+     - The model, set against a core-level run with the buffer loading RC, missed by 0.58 to 0.81 LSB in fast mode:
+       the buffer lags the conversion by hundreds of millivolts, an input device turns off, and the gate charge of
+       the input pairs on RC moves with that imbalance and has not come back at the sample instant.
+     - breaks ``model_agreement`` and the DNL between bench codes
+     - Matched native source followers between the buffer's inputs and its pairs, biased so that they never slew,
+       keep that charge off RC. The load mirror and the PMOS pair were made longer so that the offset row still
+       holds.
+     - ``model`` bench (agreement at the 16 codes in both modes, every corner); ``offset``, ``loop``, ``hold``,
+       ``startup`` and ``cin`` benches
+     - agreement 0.206 LSB worst (fast corner, fast mode); offset 3.62 mV; phase margin 66.4 deg (run on commit
+       36fcd46)

@@ -26,49 +26,56 @@ buffer drives VOUT. A frame is ten periods: clear, eight bits and settling.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit d4a1898. The core (driver,
+Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit 36fcd46. The core (driver,
 line, trim array and clear switch) is simulated from its own extraction: Magic's netlist of `layout/core.tcl` plus
 the line's body capacitance. The buffer, bias and sequencer are simulated from their schematics (the sequencer as
-its gate netlist of kit cells) with estimated wire loads. "Worst" is the worst corner of the row.
+its gate netlist of kit cells) with estimated wire loads. "Model" rows come from the Python model, whose parameters
+are block simulations of the extracted core at the same corner. "Worst" is the worst corner of the row.
 
-| Row | Limit | At tt | Worst | Worst at | Core |
+| Row | Limit | At tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|
-| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.650 LSB | | tt | extracted |
-| fast_code_error | 1 LSB | 0.650 LSB | 0.650 LSB | tt, code 254 | extracted |
-| slow_code_error | 1 LSB | 0.310 LSB | 0.369 LSB | slow, code 64 | extracted |
-| power_fast: VDD power on 16 codes plus VREF power over 256 codes | 22 µW | 17.40 µW | | tt | extracted |
-| power_slow | 4 µW | 2.40 µW | | tt | extracted |
-| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.202 LSB | fast, code 255 | extracted |
-| buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes | 4 mV | 2.93 mV | | tt, code 8, slow mode | schematic |
-| buffer_stability: phase margin into 2 pF | 60 deg min | 69.5 deg | 65.9 deg | fast, code 128, fast mode | schematic |
-| bias_startup: from VDD at 1.62 V to the bias within 2% | 20 µs | 1.41 µs | 2.12 µs | fast | schematic |
-| dnl, model_agreement, inl_fast (stretch) | 0.5, 0.25, 0.5 LSB | not measured | | | model not built |
-| logic_bench, logic_reset, flow rows | 0 | not measured | | | not built |
+| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.404 LSB | | tt, fast mode, code 192 | extracted core |
+| fast_code_error | 1 LSB | 0.404 LSB | 0.676 LSB | slow, code 192 | extracted core |
+| slow_code_error | 1 LSB | 0.323 LSB | 0.426 LSB | slow, code 64 | extracted core |
+| power_fast: VDD power on 16 codes plus VREF power over 256 codes | 22 µW | 21.02 µW | | tt | extracted core |
+| power_slow | 4 µW | 2.76 µW | | tt | extracted core |
+| dnl: largest \|DNL\| over 256 codes, both modes | 0.5 LSB | 0.318 LSB | 0.407 LSB | slow, slow mode | model |
+| inl_fast (stretch): largest \|INL\| over 256 codes, fast mode | 0.5 LSB | 0.350 LSB | 0.425 LSB | slow | model |
+| model_agreement: model against the core on transistors, 16 codes | 0.25 LSB | 0.163 LSB | 0.206 LSB | fast, fast mode | model and extracted core |
+| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.196 LSB | fast, code 255 | extracted core |
+| buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes | 4 mV | 3.62 mV | | tt, code 8, slow mode | schematic |
+| buffer_stability: phase margin into 2 pF | 60 deg min | 69.4 deg | 66.4 deg | fast, code 128, slow mode | schematic |
+| bias_startup: from VDD at 1.62 V to the bias within 2% | 20 µs | 1.48 µs | 2.13 µs | fast | schematic |
+| logic_bench: mismatches against the reference model | 0 | 0 | | RTL and gate netlist | Icarus Verilog |
+| logic_reset: outputs unknown after reset | 0 | 0 | | RTL and gate netlist | Icarus Verilog |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 12.49 ns, 0.275 ns | | slow and fast Liberty corners | OpenROAD flow |
 
 The project's own rows, from the same run:
 
-| Row | Limit | Worst | Worst at | Core |
+| Row | Limit | Worst | Worst at | Source |
 |---|---|---|---|---|
-| bench_dnl: step between neighbouring bench codes | 0.5 LSB | 0.999 LSB (missed) | slow, fast mode, 191 to 192 | extracted |
-| release jumps after codes 255 and 0, fast mode | 0.1 LSB | 0.092 LSB | slow | extracted |
-| release step, fast mode (and ten mismatch samples at tt) | 0.1 LSB | 0.095 LSB (0.022 LSB) | slow (tt) | extracted |
-| release jumps after codes 255 and 0, slow mode | 0.1 LSB | 0.015 LSB | fast | extracted |
-| release step, slow mode | 0.05 LSB | 0.023 LSB | fast | extracted |
-| release timing, data edge to release edge | 0.1 ns | 0.051 ns | fast, NMOS gate | extracted |
-| hold leakage into RC | 150 pA | 47.9 pA | fast | extracted |
-| supply_order: VREF current while VDD ramps, flops woken in the crowbar state | 0.1 µA | 0.065 µA | tt | extracted |
-| VOUT settling after BUSY falls, fast mode | 5 µs | 2.75 µs | fast, code 8 | extracted |
-| VOUT settling after BUSY falls, slow mode | 50 µs | 17.6 µs | slow, code 8 | extracted |
-| hold drift after a mode change that turns trim bit 5 off | 0.5 LSB | 0.080 LSB | fast | extracted |
+| bench_dnl: step between neighbouring bench codes | 0.5 LSB | 0.665 LSB (missed) | slow, fast mode, 191 to 192 | extracted core |
+| release jumps after codes 255 and 0, fast mode | 0.1 LSB | 0.092 LSB | slow | extracted core |
+| release step, fast mode (and ten mismatch samples at tt) | 0.1 LSB | 0.095 LSB (0.022 LSB) | slow (tt) | extracted core |
+| release jumps after codes 255 and 0, slow mode | 0.1 LSB | 0.015 LSB | fast | extracted core |
+| release step, slow mode | 0.05 LSB | 0.023 LSB | fast | extracted core |
+| release timing, data edge to release edge | 0.1 ns | 0.051 ns | fast, NMOS gate | extracted core |
+| hold leakage into RC | 150 pA | 47.9 pA | fast | extracted core |
+| supply_order: VREF current while VDD ramps, flops woken in the crowbar state | 0.1 µA | 0.065 µA | tt | extracted core |
+| VOUT settling after BUSY falls, fast mode | 5 µs | 3.06 µs | fast, code 8 | extracted core |
+| VOUT settling after BUSY falls, slow mode | 50 µs | 18.5 µs | slow, code 8 | extracted core |
+| hold drift after a mode change that turns trim bit 5 off | 0.5 LSB | 0.081 LSB | fast | extracted core |
 | final bias current, 10 µs and 1 ms ramps | 100 to 200 nA | 113.3 to 181.0 nA | slow, fast | schematic |
-| VOUT − VIN after start-up | 10 mV | 0.76 mV | fast | schematic |
-| buffer input capacitance change, 50 mV to 1.2 V (stretch) | 45 fF | 43.1 fF | fast, fast mode | schematic |
+| VOUT − VIN after start-up | 10 mV | 1.23 mV | slow | schematic |
+| buffer input capacitance change, 50 mV to 1.2 V (stretch) | 45 fF | 19.0 fF | slow, fast mode | schematic |
 
-The run took 16 minutes on 8 cores and its verdict was SIGNOFF OPEN. `.ci/run` on a clean clone of commit c027191
-reproduced every figure and took 21 minutes in all. `signoff run signoff/core.toml`, the drawn
-core alone (DRC, LVS, the project's extraction and the release step at three corners, with the planted layout
-fault), ended SIGNOFF PASS on the same commit; the drawn core is 40,665 µm². The open items, with their reasons, stand in `signoff/pending`. Crossing runs are recorded in
-`doc/design_notes.rst`.
+The run took 37 minutes on 8 cores (29 of them for the rows, 8 for the planted faults) and its verdict was SIGNOFF
+OPEN, with `bench_dnl` the only open row; all four planted faults were caught. `signoff run signoff/core.toml`, the
+drawn core alone (DRC, LVS, the project's extraction and the release step at three corners, with the planted layout
+fault), ended SIGNOFF PASS on the same commit; the drawn core is 40,665 µm². The commit after it shortened the
+model's block simulations (one bare core per trim code, a coarser time step, shorter drives) so that CI fits its
+time; its `.ci/run` figures are given under CI below. The open items, with their reasons, stand in
+`signoff/pending`. Crossing runs are recorded in `doc/design_notes.rst`.
 
 ## Use
 
@@ -87,7 +94,29 @@ Run the tests and the whole sign-off (pytest, then `signoff run` on every config
 Other targets: `make synth` builds the gate netlist of the sequencer from `rtl/`, `make layout` draws the core with
 Magic, `make extracted` extracts it and adds the line's body capacitance, `make test` runs pytest alone,
 `make sim-BENCH CORNER=NAME` runs any bench at one corner, and `make crossings` runs each block's shortest bench at
-the crossings of the supply, temperature and process ranges (outside CI, logs in `runs/crossings/`).
+the crossings of the supply, temperature and process ranges (outside CI, logs in `runs/crossings/`), `make logic`
+and `make flow` run the sequencer's benches alone, and `make plots` redraws the datasheet's curves from the last
+whole sign-off run.
+
+## Model
+
+`model/` holds the model of the conversion (`relaxation.py`), the block simulations that give its parameters at one
+corner (`blocks.py`), and the `model` bench (`bench.py`, `python3 -m model.bench` under `signoff`). The model takes
+the core as a linear network: the driven leg's pull-up or pull-down resistance, the line as RC sections, the RC node
+with its trim capacitance and the idle line. It steps the network one bit period at a time with its matrix
+exponential, adds the release charge after the last bit, lets the line share its charge with C over the settling
+period, and adds leakage and the clear residual. The block simulations of the extracted core, loaded by its buffer,
+give the capacitance of each trim bit, the hold leakage, each path's line and driver resistances (fitted to a
+one-period charge and discharge at trim codes 0 and 255), the line charge returned at release, the gate-edge release
+charges and the clear residual. The bench then picks each mode's trim code for the smallest largest |DNL| over 256
+codes, prints DNL, INL and code error over the 256 codes, each contribution switched off in turn, kT/C noise and the
+code error from 100 ps rms of clock jitter (both estimates), and compares the model with a core-level transistor run
+of the 16 codes at its trim codes (`agreement_lsb`). The `dac` bench runs the same block simulations and converts at
+the codes the model picks. The equations and the parameters are listed in `doc/datasheet.rst` (Model).
+
+The planted fault `tests/faults/trim_msb_half.patch` draws the trim MSB as 64 units in both the layout script and
+the schematic, which LVS still matches. The model then cannot reach the fast corner's τ and its `dnl` row fails there
+(6.49 LSB at the fast corner in the run on commit 36fcd46, against 0.42 LSB at most at the other two).
 
 ## Logic bench
 
@@ -137,10 +166,11 @@ These come from `signoff sim signoff/bourdac.toml flow`, which took 77 s.
 |---|---|
 | `cells/` | hand-written SPICE of every block: `driver`, `rcnet` and `core` (drawn), `ota` and `bias` with their estimated wire loads (`*_wires.spice`, read only by simulation), and the top level `bourdac` |
 | `layout/` | the Magic Tcl script that draws the core, the script that adds the line's body capacitance to Magic's extraction, and the layout picture's script |
-| `rtl/` | the sequencer `bourdac_ctrl.sv` and its Yosys script |
+| `rtl/` | the sequencer `bourdac_ctrl.sv`, its Yosys script, its self-checking testbench and its reset test |
 | `flow/` | the stock OpenROAD flow's script, configuration and constraints for the sequencer; its bench is `bourdac/flow.py` |
 | `benches/` | ngspice decks of the `release`, `supply`, `tau`, `loop`, `offset`, `cin` and `startup` benches |
-| `bourdac/` | the `dac` and `hold` command benches, the code-error measurement and the gate-netlist converter |
+| `model/` | the model of the conversion, its block simulations and the `model` bench |
+| `bourdac/` | the `dac`, `hold`, `logic` and `flow` command benches, the code-error measurement, the gate-netlist converter and the datasheet plots |
 | `signoff/` | the sign-off configurations (`bourdac.toml` for every row, `core.toml` for the drawn core alone), the locked limits and the list of open items |
 | `crossings/` | the crossing corners, for `make crossings` |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
