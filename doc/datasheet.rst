@@ -96,7 +96,7 @@ Trim
 ----
 
 More trim code means more capacitance and a longer τ. The code is picked for each corner and mode by the model
-(below), which minimises the largest |DNL| over the 256 codes; the ``dac`` bench runs the model's block simulations
+(below), which minimises the largest \|DNL\| over the 256 codes; the ``dac`` bench runs the model's block simulations
 itself and converts at the codes it picks.
 
 .. list-table::
@@ -158,7 +158,7 @@ run by the ``model`` bench itself (``model/blocks.py``):
    * - Clear residual
      - V(rc) after one clear period from VREF
 
-The trim code of each mode is the one with the smallest largest |DNL| over the 256 codes, the smaller largest code
+The trim code of each mode is the one with the smallest largest \|DNL\| over the 256 codes, the smaller largest code
 error breaking ties. DNL is each step against the mean step between codes 0 and 255, less one. INL is the distance
 from the straight line through codes 0 and 255. Code error is taken against code × VREF/256 with no correction.
 
@@ -210,7 +210,7 @@ at each corner).
    DNL and INL over 256 codes at the slow corner, where the model's DNL is largest, each mode at its trim code.
 
 The line charge returned at release (the line's own body and the charge on the driven leg) sets most of the DNL.
-With it switched off and the trim picked again, the largest |DNL| at the slow corner falls from 0.369 to 0.106 LSB
+With it switched off and the trim picked again, the largest \|DNL\| at the slow corner falls from 0.369 to 0.106 LSB
 in fast mode and from 0.407 to 0.199 LSB in slow mode. The release charges of the gate edges, the driver's skew, the
 leakage and the clear residual each move it by 0.03 LSB or less. Against the core on transistors at the 16 codes,
 the model's code error differs by at most 0.163 LSB at tt, 0.188 LSB at the slow corner and 0.206 LSB at the fast
@@ -254,12 +254,12 @@ Every row of the specification, with its worst figure over the corners where it 
      - 2.76 µW
      - tt
      - whole DAC and core, extracted core
-   * - dnl: largest |DNL| over 256 codes, both modes
+   * - dnl: largest \|DNL\| over 256 codes, both modes
      - 0.5 LSB
      - 0.407 LSB
      - slow, slow mode, code 128
      - model
-   * - inl_fast (stretch): largest |INL| over 256 codes, fast mode
+   * - inl_fast (stretch): largest \|INL\| over 256 codes, fast mode
      - 0.5 LSB
      - 0.425 LSB
      - slow, code 192

@@ -80,10 +80,10 @@ built yet is also listed in ``signoff/pending``.
      - In slow mode the ten driven sections release 0.5 to 0.8% of C into the capacitor after the MSB, which took
        the slow-mode DNL sum to 0.51 to 0.54 LSB.
      - eats the DNL margin
-     - C raised from 8 to 9 pF, DNL budgeted per mode, trim picked by the largest |DNL|, C toward 10 pF as the
+     - C raised from 8 to 9 pF, DNL budgeted per mode, trim picked by the largest \|DNL\|, C toward 10 pF as the
        lever.
      - model bench (DNL per mode at the trim it picks)
-     - largest |DNL| 0.407 LSB (slow corner, slow mode, model)
+     - largest \|DNL\| 0.407 LSB (slow corner, slow mode, model)
    * - 8
      - The kit's res_high_po model carries only the area part of the body capacitance, and Magic extracts none
        from the body, so benches and model would see about a quarter of the line capacitance.
