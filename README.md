@@ -72,10 +72,13 @@ The project's own rows, from the same run:
 The run took 37 minutes on 8 cores (29 of them for the rows, 8 for the planted faults) and its verdict was SIGNOFF
 OPEN, with `bench_dnl` the only open row; all four planted faults were caught. `signoff run signoff/core.toml`, the
 drawn core alone (DRC, LVS, the project's extraction and the release step at three corners, with the planted layout
-fault), ended SIGNOFF PASS on the same commit; the drawn core is 40,665 µm². The commit after it shortened the
-model's block simulations (one bare core per trim code, a coarser time step, shorter drives) so that CI fits its
-time; its `.ci/run` figures are given under CI below. The open items, with their reasons, stand in
-`signoff/pending`. Crossing runs are recorded in `doc/design_notes.rst`.
+fault), ended SIGNOFF PASS on the same commit; the drawn core is 40,665 µm². The next commit, 2138848, shortened
+the model's block simulations (one bare core per trim code, a coarser time step, shorter drives) so that CI fits
+its time. `.ci/run` on a clean clone of 2138848 with an empty HOME took 21 minutes on 8 cores and passed: SIGNOFF
+OPEN with `bench_dnl` the only open row and all four planted faults caught, and SIGNOFF PASS for the core. Every
+transistor figure was the same as above, and the model's rows moved by 0.002 LSB at most (dnl 0.409 LSB, inl_fast
+0.425 LSB, model_agreement 0.207 LSB). The open items, with their reasons, stand in `signoff/pending`. Crossing runs
+are recorded in `doc/design_notes.rst`.
 
 ## Use
 
