@@ -10,21 +10,14 @@ import numpy as np
 from bourdac import measure, spice
 from bourdac.stimulus import Signal, bits
 from model import blocks, relaxation
+from model.blocks import LOAD, PERIOD, SPEED
 
 CODES = [0, 1, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 254, 255]
-PERIOD = {"fast": 200e-9, "slow": 2e-6}
-SPEED = {"fast": 1, "slow": 0}
-LOAD = "2p"
 WORKERS = 4
 POWER_CHUNKS = 4
 TOP_PORTS = ("VDD VSS VREF CLK RST_N START CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SPEED "
              "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 BUSY VOUT").split()
 WAVES = ["v(rc)", "v(clr)", "v(busy)", "v(vout)", "i(vdd_dac)", "i(vref_src)", "xctrl:vdd#branch"]
-
-
-def supplies(setting):
-    return [f"vdd_dac VDD 0 {setting.vdd:g}", "vss_dac VSS 0 0", f"vdd_bench VDD_BENCH 0 {setting.vdd:g}",
-            f"vref_src VREF_SRC 0 {setting.vref:g}", "rvref VREF_SRC VREF 20", f"cload VOUT VSS {LOAD}"]
 
 
 def transient(period, stop):
@@ -57,7 +50,7 @@ def core_frames(codes, mode, trim, start):
 
 def core_deck(setting, title, signals, stop, period, saved=("v(rc)", "v(clr)", "i(vref_src)")):
     lines = setting.head(f"* {title}")
-    lines += supplies(setting)
+    lines += spice.supplies(setting, LOAD)
     lines += ["xcore VDD VSS VREF UP_F DN_F UP_S DN_S CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 RC core",
               "xbias VDD VSS IREF bias", "xota VDD VSS RC VOUT VOUT IREF SPEED ota"]
     for signal in signals:
@@ -184,7 +177,7 @@ def whole_run(setting, mode):
     plan, end = whole_plan(mode, setting.trims)
     name = f"whole_{mode}"
     lines = setting.head(f"* bourdac whole DAC, {mode} mode, trim {setting.trims[mode]}")
-    lines += top_body(setting) + supplies(setting)
+    lines += top_body(setting) + spice.supplies(setting, LOAD)
     ctrl = next(line.split() for line in lines if line.startswith("xctrl"))
     lines.append(f".probe i(xctrl,{ctrl.index('VDD')})")
     for signal in plan.signals.values():

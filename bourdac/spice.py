@@ -33,6 +33,13 @@ class Setting:
         return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f".temp {self.temp:g}"]
 
 
+def supplies(setting, load=None):
+    """Supplies of a bench deck, VREF through its 20 ohm source, and the buffer's load on VOUT when given."""
+    lines = [f"vdd_dac VDD 0 {setting.vdd:g}", "vss_dac VSS 0 0", f"vdd_bench VDD_BENCH 0 {setting.vdd:g}",
+             f"vref_src VREF_SRC 0 {setting.vref:g}", "rvref VREF_SRC VREF 20"]
+    return lines + [f"cload VOUT VSS {load}"] if load else lines
+
+
 def run(folder, name, lines):
     """Run one deck in batch mode; any error or a non-zero exit raises SimulationError."""
     deck = Path(folder) / f"{name}.sp"

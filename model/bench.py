@@ -53,8 +53,7 @@ def model_figures(core, fits):
         figures[f"{mode}_dnl_code"] += 1
         figures[f"{mode}_inl_lsb"], figures[f"{mode}_inl_code"] = relaxation.worst(relaxation.inl(held))
         figures[f"{mode}_code_error_lsb"], figures[f"{mode}_code_error_code"] = relaxation.worst(relaxation.code_error(held, core.vref))
-        tau = relaxation.Network(core, mode, trim)
-        figures[f"{mode}_t_over_tau_step_pct"] = 100 * (core.capacitance(min(trim + 1, 255)) - core.capacitance(trim)) / tau.total()
+        figures[f"{mode}_t_over_tau_step_pct"] = 100 * (core.capacitance(min(trim + 1, 255)) - core.capacitance(trim)) / core.total(trim)
         for part in relaxation.PARTS:
             other = relaxation.without(core, part)
             retrimmed = relaxation.pick_trim(other, mode)

@@ -43,8 +43,7 @@ def capacitance_codes():
 def capacitance_deck(setting):
     """Bare cores at each trim code of interest for the trim array, and one core loaded by its buffer in each mode."""
     lines = setting.head("* bourdac core, RC node capacitance by trim bit, and hold leakage")
-    lines += [f"vdd_dac VDD 0 {setting.vdd:g}", "vss_dac VSS 0 0", f"vdd_bench VDD_BENCH 0 {setting.vdd:g}",
-              f"vref_src VREF_SRC 0 {setting.vref:g}", "rvref VREF_SRC VREF 20"]
+    lines += spice.supplies(setting)
     lines += Signal("LOW", 0).lines(setting.vdd) + Signal("HIGH", 1).lines(setting.vdd)
     loaded, bare = [], []
     for trim in capacitance_codes():
@@ -133,9 +132,8 @@ def path_run(setting, mode, trim):
     name = f"model_{mode}_{trim}"
     _, stop = instants()
     lines = setting.head(f"* bourdac core, {mode} path at trim {trim}: charge, release, clear")
-    lines += [f"vdd_dac VDD 0 {setting.vdd:g}", "vss_dac VSS 0 0", f"vdd_bench VDD_BENCH 0 {setting.vdd:g}",
-              f"vref_src VREF_SRC 0 {setting.vref:g}", "rvref VREF_SRC VREF 20", f"cload VOUT VSS {LOAD}",
-              "xcore VDD VSS VREF UP_F DN_F UP_S DN_S CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 RC core",
+    lines += spice.supplies(setting, LOAD)
+    lines += ["xcore VDD VSS VREF UP_F DN_F UP_S DN_S CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 RC core",
               "xbias VDD VSS IREF bias", "xota VDD VSS RC VOUT VOUT IREF SPEED ota"]
     for signal in schedule_signals(mode, trim):
         lines += signal.lines(setting.vdd)

@@ -6,6 +6,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy.linalg import expm
 
+from bourdac import measure
+
 BITS = 8
 CODES = 2 ** BITS
 BOLTZMANN = 1.380649e-23
@@ -186,30 +188,32 @@ def code_error(held, vref, codes=None):
     return np.asarray(held) / (vref / CODES) - codes
 
 
+def endpoint_lsb(held):
+    """Mean step between the first and the last code of a transfer curve that must rise."""
+    lsb = (held[-1] - held[0]) / (len(held) - 1)
+    if not lsb > 0:
+        raise ModelError("the transfer curve does not rise from its first code to its last")
+    return lsb
+
+
 def dnl(held):
     """Step between neighbouring codes against the mean step of the end points, less one, in LSB."""
     held = np.asarray(held, dtype=float)
     if len(held) < 3:
         raise ModelError("DNL needs three codes or more")
-    lsb = (held[-1] - held[0]) / (len(held) - 1)
-    if not lsb > 0:
-        raise ModelError("the transfer curve does not rise from its first code to its last")
-    return np.diff(held) / lsb - 1
+    return np.diff(held) / endpoint_lsb(held) - 1
 
 
 def inl(held):
     """Distance from the straight line through the end points, in LSB."""
     held = np.asarray(held, dtype=float)
-    lsb = (held[-1] - held[0]) / (len(held) - 1)
-    if not lsb > 0:
-        raise ModelError("the transfer curve does not rise from its first code to its last")
-    return (held - held[0]) / lsb - np.arange(len(held))
+    return (held - held[0]) / endpoint_lsb(held) - np.arange(len(held))
 
 
 def worst(values):
-    values = np.asarray(values)
-    index = int(np.argmax(np.abs(values)))
-    return float(abs(values[index])), index
+    """(largest |value|, its index)."""
+    values = list(np.asarray(values, dtype=float))
+    return measure.worst(values, range(len(values)))
 
 
 def pick_trim(core, mode, trims=range(CODES), coarse=8):
