@@ -783,6 +783,14 @@ Agreement with the core in fast mode
    agreements are 0.163 and 0.111 LSB at tt, 0.188 and 0.126 LSB at the slow corner and 0.206 and 0.110 LSB at the
    fast corner (``signoff run signoff/bourdac.toml`` on commit 36fcd46, extracted core), and the row is met.
 
+CI time of the block simulations
+   The first whole run with the model took 37 minutes on 8 cores (``signoff run signoff/bourdac.toml`` on commit
+   36fcd46), over CI's 30. The model's trim-array deck held eighteen cores each loaded by its own buffer and bias,
+   and took 190 s of CPU for its operating point alone; the path runs used a step of a 400th of a period. The deck
+   now holds one bare core per trim code and one buffered core per mode, the path runs step at a 100th of a period
+   with twelve-period drives (the path figures moved by 0.0013 LSB or less), and the model bench fell from 656 to
+   139 s of CPU at tt. ``.ci/run`` then took 21 minutes.
+
 Crossings
 ---------
 
