@@ -30,7 +30,7 @@ check: test signoff
 # the sequencer's logic bench and reset test alone, on the RTL and the gate netlist
 .PHONY: logic
 logic: synth
-	$(PYTHON) -m bourdac.logic
+	$(PYTHON) -m benches.logic
 
 # one bench at one corner while designing, for example `make sim-dac CORNER=slow`
 sim-%: synth extracted
@@ -56,7 +56,7 @@ clean:
 # the kit's stock OpenROAD flow on the sequencer, in build/flow, and its figures
 .PHONY: flow
 flow:
-	$(PYTHON) -m bourdac.flow
+	$(PYTHON) -m benches.flow
 
 # core layout, drawn by magic in batch from the kit's generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

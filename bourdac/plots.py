@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from bourdac import measure  # noqa: E402
-from bourdac.dac import CODES, WAVES  # noqa: E402
+from bourdac.frames import CODES, WAVES  # noqa: E402
 
 NAMES = ["rc", "clr", "busy", "vout", "vdd", "vref", "ctrl"]
 

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from bourdac import dac, spice
+from bourdac import frames, spice
 from model import blocks, relaxation
 
 JITTER = 100e-12
@@ -71,16 +71,16 @@ def main():
     figures, picks = model_figures(core, fits)
     write_transfer(setting.folder, core, picks)
     with ThreadPoolExecutor(2) as pool:
-        measured = dict(zip(picks, pool.map(lambda mode: dac.core_errors(setting, mode, picks[mode], dac.CODES), picks)))
+        measured = dict(zip(picks, pool.map(lambda mode: frames.core_errors(setting, mode, picks[mode], frames.CODES), picks)))
     gaps = []
     for mode, errors in measured.items():
-        predicted = relaxation.code_error(relaxation.sequence(core, mode, picks[mode], dac.CODES), core.vref, dac.CODES)
+        predicted = relaxation.code_error(relaxation.sequence(core, mode, picks[mode], frames.CODES), core.vref, frames.CODES)
         gap = np.asarray(predicted) - np.asarray(errors)
         figures[f"{mode}_agreement_lsb"], worst = relaxation.worst(gap)
-        figures[f"{mode}_agreement_code"] = dac.CODES[worst]
+        figures[f"{mode}_agreement_code"] = frames.CODES[worst]
         figures[f"{mode}_core_code_error_lsb"] = relaxation.worst(errors)[0]
         gaps.append(figures[f"{mode}_agreement_lsb"])
-        for code, error, model in zip(dac.CODES, errors, predicted):
+        for code, error, model in zip(frames.CODES, errors, predicted):
             figures[f"{mode}_code{code}_core_lsb"] = error
             figures[f"{mode}_code{code}_model_lsb"] = model
     figures["agreement_lsb"] = max(gaps)

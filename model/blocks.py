@@ -8,14 +8,12 @@ import numpy as np
 from scipy.optimize import brentq
 
 from bourdac import measure, spice
+from bourdac.frames import LOAD, PERIOD, SPEED
 from bourdac.stimulus import Signal, bits
 from model.relaxation import BITS, SAMPLE, Core, ModelError, Network, Path, replace
 
-PERIOD = {"fast": 200e-9, "slow": 2e-6}
 SECTIONS = {"fast": 1, "slow": 10}
-SPEED = {"fast": 1, "slow": 0}
 TRIMS = (0, 255)
-LOAD = "2p"
 LEAKAGE_VOLTS = (0.1, 0.6, 1.1)
 FREQUENCY = 1e4
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bourdac import flow
+from benches import flow
 
 CASES = Path(__file__).parent / "cases"
 PLACES = {"5_2_route.json": "logs", "6_report.json": "logs", "6_drc.lyrdb": "reports", "6_corners.rpt": "reports"}

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from bourdac.dac import PERIOD, core_frames
-from bourdac.hold import drifts, merged, settled
+from benches.hold import drifts, merged, settled
+from bourdac.frames import PERIOD, core_frames
 from bourdac.measure import MeasurementError
 from bourdac.stimulus import Signal
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bourdac import logic
+from benches import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"

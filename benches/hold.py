@@ -5,7 +5,7 @@ import resource
 import sys
 
 from bourdac import measure, spice
-from bourdac.dac import PERIOD, core_deck, core_frames
+from bourdac.frames import PERIOD, core_deck, core_frames
 
 FAR = {8: 255, 255: 8}
 TRIM = 128

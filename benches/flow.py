@@ -137,7 +137,7 @@ def run_flow(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bourdac.flow",
+    parser = argparse.ArgumentParser(prog="python3 -m benches.flow",
                                      description="Runs the kit's stock OpenROAD flow on the sequencer and prints its violations and worst slack.")
     parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"),
                         help="the run's folder (default: $SIGNOFF_DIR, else build/flow)")

@@ -170,10 +170,10 @@ These come from `signoff sim signoff/bourdac.toml flow`, which took 77 s.
 | `cells/` | hand-written SPICE of every block: `driver`, `rcnet` and `core` (drawn), `ota` and `bias` with their estimated wire loads (`*_wires.spice`, read only by simulation), and the top level `bourdac` |
 | `layout/` | the Magic Tcl script that draws the core, the script that adds the line's body capacitance to Magic's extraction, and the layout picture's script |
 | `rtl/` | the sequencer `bourdac_ctrl.sv`, its Yosys script, its self-checking testbench and its reset test |
-| `flow/` | the stock OpenROAD flow's script, configuration and constraints for the sequencer; its bench is `bourdac/flow.py` |
-| `benches/` | ngspice decks of the `release`, `supply`, `tau`, `loop`, `offset`, `cin` and `startup` benches |
+| `flow/` | the stock OpenROAD flow's script, configuration and constraints for the sequencer; its bench is `benches/flow.py` |
+| `benches/` | ngspice decks of the `release`, `supply`, `tau`, `loop`, `offset`, `cin` and `startup` benches, and the `dac`, `hold`, `logic` and `flow` command benches |
 | `model/` | the model of the conversion, its block simulations and the `model` bench |
-| `bourdac/` | the `dac`, `hold`, `logic` and `flow` command benches, the code-error measurement, the gate-netlist converter and the datasheet plots |
+| `bourdac/` | the library that the benches and the model import: the core's frames and modes, the ngspice runs, the logic stimulus, the code-error measurement, the gate-netlist converter and the datasheet plots |
 | `signoff/` | the sign-off configurations (`bourdac.toml` for every row, `core.toml` for the drawn core alone), the locked limits and the list of open items |
 | `crossings/` | the crossing corners, for `make crossings` |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
