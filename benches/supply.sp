@@ -15,10 +15,10 @@ xblow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbreset vdd 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 xctrl low rst_n low low low low low low low low low low low low low low low low low low
-+ busy up_f dn_f up_s dn_s clr tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 vdd 0 ctrl
++ busy up_f dn_f up_s dn_s clr tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 bias_fast vdd 0 ctrl
 xcore vdd 0 vref up_f dn_f up_s dn_s clr tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 rc core
 xbias vdd 0 iref bias
-xota vdd 0 rc vout vout iref low ota
+xota vdd 0 rc vout vout iref bias_fast ota
 cload vout 0 2p
 
 * slave latches of the leg and clear flops charged towards q high, so they wake in the crowbar state

@@ -48,8 +48,8 @@ Pins
      - latched when START is accepted
    * - SPEED
      - input
-     - 1 fast, 0 slow; latched with START for the driver, and it scales the buffer bias directly, so it may change
-       only while BUSY is low
+     - 1 fast, 0 slow; latched with START for the driver and for the buffer's bias (×10 in fast mode), so a change
+       while BUSY is high takes effect at the next accepted START
    * - TRIM[7:0]
      - input
      - capacitor trim, latched with START; each mode and corner has its own code, which the model gives (Trim)

@@ -11,7 +11,8 @@ module bourdac_ctrl (
     output logic       up_s,
     output logic       dn_s,
     output logic       clr,
-    output logic [7:0] trim_sw
+    output logic [7:0] trim_sw,
+    output logic       bias_fast
 );
 
     localparam logic [3:0] CLEAR = 4'd0;
@@ -84,6 +85,9 @@ module bourdac_ctrl (
             dn_s <= drive_dn && !fast;
             clr <= accept;
         end
+
+    // the buffer's bias follows the frame's mode, so a SPEED change while busy waits for the next frame
+    assign bias_fast = speed_q;
 
     // every trim switch closes with the clear switch, so an unselected group starts each frame with an empty plate
     assign trim_sw = trim_q | {8{clr}};

@@ -13,7 +13,8 @@ module bourdac_ctrl_model (
     output logic       up_s,
     output logic       dn_s,
     output logic       clr,
-    output logic [7:0] trim_sw
+    output logic [7:0] trim_sw,
+    output logic       bias_fast
 );
 
     // step 0 is the clear period, 1 to 8 the bits from the LSB, 9 the settling period
@@ -54,6 +55,7 @@ module bourdac_ctrl_model (
         up_s = driving && level && !frame_speed;
         dn_s = driving && !level && !frame_speed;
         trim_sw = clr ? 8'hff : frame_trim;
+        bias_fast = frame_speed;
     end
 
 endmodule
@@ -65,7 +67,7 @@ module tb_ctrl;
     localparam time INPUT_DELAY = 8;
     localparam time RESET_DELAY = 12;
     localparam int SHOWN = 20;
-    localparam int OUTPUTS = 14;
+    localparam int OUTPUTS = 15;
     localparam int RANDOM_CYCLES = 6000;
 
     logic       clk = 1'b0;
@@ -77,18 +79,21 @@ module tb_ctrl;
 
     logic       busy, up_f, dn_f, up_s, dn_s, clr;
     logic [7:0] trim_sw;
+    logic       bias_fast;
     logic       model_busy, model_up_f, model_dn_f, model_up_s, model_dn_s, model_clr;
     logic [7:0] model_trim_sw;
+    logic       model_bias_fast;
 
     bourdac_ctrl dut (
         .clk(clk), .rst_n(rst_n), .start(start), .code(code), .speed(speed), .trim(trim),
-        .busy(busy), .up_f(up_f), .dn_f(dn_f), .up_s(up_s), .dn_s(dn_s), .clr(clr), .trim_sw(trim_sw)
+        .busy(busy), .up_f(up_f), .dn_f(dn_f), .up_s(up_s), .dn_s(dn_s), .clr(clr), .trim_sw(trim_sw),
+        .bias_fast(bias_fast)
     );
 
     bourdac_ctrl_model model (
         .clk(clk), .rst_n(rst_n), .start(start), .code(code), .speed(speed), .trim(trim),
         .busy(model_busy), .up_f(model_up_f), .dn_f(model_dn_f), .up_s(model_up_s), .dn_s(model_dn_s),
-        .clr(model_clr), .trim_sw(model_trim_sw)
+        .clr(model_clr), .trim_sw(model_trim_sw), .bias_fast(model_bias_fast)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -97,14 +102,14 @@ module tb_ctrl;
     int cycles, checks, mismatches;
     string names [OUTPUTS] = '{"busy", "up_f", "dn_f", "up_s", "dn_s", "clr",
                                "trim_sw[7]", "trim_sw[6]", "trim_sw[5]", "trim_sw[4]",
-                               "trim_sw[3]", "trim_sw[2]", "trim_sw[1]", "trim_sw[0]"};
+                               "trim_sw[3]", "trim_sw[2]", "trim_sw[1]", "trim_sw[0]", "bias_fast"};
 
     task automatic compare(string moment);
         logic [OUTPUTS-1:0] seen, wanted;
         string state;
 
-        seen = {busy, up_f, dn_f, up_s, dn_s, clr, trim_sw};
-        wanted = {model_busy, model_up_f, model_dn_f, model_up_s, model_dn_s, model_clr, model_trim_sw};
+        seen = {busy, up_f, dn_f, up_s, dn_s, clr, trim_sw, bias_fast};
+        wanted = {model_busy, model_up_f, model_dn_f, model_up_s, model_dn_s, model_clr, model_trim_sw, model_bias_fast};
         if (model.running)
             state = $sformatf("step %0d", model.step);
         else
@@ -120,11 +125,12 @@ module tb_ctrl;
     endtask
 
     // coverage, counted on the model's state
-    int frames, back_to_back, ignored_starts, mid_frame_resets, idle_changes, busy_changes;
+    int frames, back_to_back, ignored_starts, mid_frame_resets, idle_changes, busy_changes, busy_speed_changes;
     int zero_frames, full_frames, fast_frames, slow_frames, clear_checks;
     logic       running_before, running_after;
     int         step_before;
     logic [17:0] inputs_before;
+    logic        speed_before;
 
     always @(negedge rst_n)
         if (running_after)
@@ -153,7 +159,9 @@ module tb_ctrl;
             busy_changes += model.running;
             idle_changes += !model.running;
         end
+        busy_speed_changes += model.running && speed != speed_before;
         inputs_before = {code, speed, trim};
+        speed_before = speed;
         running_before = model.running;
         step_before = model.step;
     end
@@ -207,6 +215,7 @@ module tb_ctrl;
         if (mid_frame_resets == 0) begin $display("uncovered mid_frame_resets"); uncovered++; end
         if (busy_changes == 0) begin $display("uncovered busy_changes"); uncovered++; end
         if (idle_changes == 0) begin $display("uncovered idle_changes"); uncovered++; end
+        if (busy_speed_changes == 0) begin $display("uncovered busy_speed_changes"); uncovered++; end
         if (zero_frames == 0) begin $display("uncovered zero_frames"); uncovered++; end
         if (full_frames == 0) begin $display("uncovered full_frames"); uncovered++; end
         if (fast_frames == 0) begin $display("uncovered fast_frames"); uncovered++; end
@@ -216,6 +225,7 @@ module tb_ctrl;
         $display("back_to_back = %0d", back_to_back);
         $display("ignored_starts = %0d", ignored_starts);
         $display("mid_frame_resets = %0d", mid_frame_resets);
+        $display("busy_speed_changes = %0d", busy_speed_changes);
         $display("cycles = %0d", cycles);
         $display("frames = %0d", frames);
         $display("checks = %0d", checks);
@@ -228,6 +238,7 @@ module tb_ctrl;
     initial begin
         $timeformat(-9, 0, " ns", 0);
         inputs_before = {code, speed, trim};
+        speed_before = speed;
         #1 rst_n = 1'b0;
         next_cycle(3);
         #(RESET_DELAY - INPUT_DELAY) rst_n = 1'b1;

@@ -2,28 +2,30 @@
 
 module tb_ctrl_reset;
 
-    localparam int OUTPUTS = 14;
+    localparam int OUTPUTS = 15;
 
     logic       clk, rst_n, start, speed;
     logic [7:0] code, trim;
     logic       busy, up_f, dn_f, up_s, dn_s, clr;
     logic [7:0] trim_sw;
+    logic       bias_fast;
 
     bourdac_ctrl dut (
         .clk(clk), .rst_n(rst_n), .start(start), .code(code), .speed(speed), .trim(trim),
-        .busy(busy), .up_f(up_f), .dn_f(dn_f), .up_s(up_s), .dn_s(dn_s), .clr(clr), .trim_sw(trim_sw)
+        .busy(busy), .up_f(up_f), .dn_f(dn_f), .up_s(up_s), .dn_s(dn_s), .clr(clr), .trim_sw(trim_sw),
+        .bias_fast(bias_fast)
     );
 
     int checks;
     logic [OUTPUTS-1:0] unknown;
     string names [OUTPUTS] = '{"busy", "up_f", "dn_f", "up_s", "dn_s", "clr",
                                "trim_sw[7]", "trim_sw[6]", "trim_sw[5]", "trim_sw[4]",
-                               "trim_sw[3]", "trim_sw[2]", "trim_sw[1]", "trim_sw[0]"};
+                               "trim_sw[3]", "trim_sw[2]", "trim_sw[1]", "trim_sw[0]", "bias_fast"};
 
     task automatic look();
         logic [OUTPUTS-1:0] seen;
 
-        seen = {busy, up_f, dn_f, up_s, dn_s, clr, trim_sw};
+        seen = {busy, up_f, dn_f, up_s, dn_s, clr, trim_sw, bias_fast};
         for (int i = 0; i < OUTPUTS; i++)
             if (seen[OUTPUTS-1-i] !== 1'b0 && seen[OUTPUTS-1-i] !== 1'b1)
                 unknown[i] = 1'b1;

@@ -128,7 +128,7 @@ kit's cell models. `rtl/tb_ctrl.sv` compares every output with a behavioural mod
 and again before the next one. Its fixed-seed stimulus converts every code in both modes with START held, single
 frames of codes 0 and 255 among others, START pulsed in each period of a frame, reset in each period and while idle,
 and CODE, SPEED and TRIM changing during frames and while idle. A coverage bin that stays empty (back-to-back frames,
-ignored starts, resets in a frame, codes 0 and 255, each mode) counts as a failure. `rtl/tb_ctrl_reset.sv` starts
+ignored starts, resets in a frame, SPEED changed while busy, codes 0 and 255, each mode) counts as a failure. `rtl/tb_ctrl_reset.sv` starts
 with every input and register unknown, asserts reset with no clock, clocks it under reset, and then runs one frame in
 each mode. It counts the outputs that are unknown at any point after reset. Run it alone with `make logic`, or through
 sign-off with `signoff sim signoff/bourdac.toml logic`. It prints `failures` and `unknown_outputs` summed over both
