@@ -1,36 +1,29 @@
-"""The hold bench: VOUT settling from the far code in both modes, drift over 100 us of hold, and a mode change."""
+"""The hold bench: VOUT settling from the far code in both modes, drift over 100 us of hold, and a mode change.
+
+Every conversion runs through the gate-level sequencer at the model's trim codes.
+"""
 
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
+from benches.dac import Plan, top_body
 from bourdac import measure, spice
-from bourdac.frames import PERIOD, core_deck, core_frames
+from bourdac.frames import LOAD, PERIOD
+from model import blocks, relaxation
 
+WORKERS = 3
 FAR = {8: 255, 255: 8}
-TRIM = 128
 HOLD = 100e-6
 SETTLE_ROOM = {"fast": 15e-6, "slow": 120e-6}
 BAND_LSB = 0.1
 CHANGE = {"before": ("slow", 255, 224), "after": ("fast", 8, 222)}
-CHANGE_IDLE = 2e-6
-
-
-def merged(first, second, when):
-    """The first frames' signals followed by the second's, which start at `when`; the trim switches take their new levels at the second frames' first change."""
-    signals = {signal.name: signal for signal in first}
-    times = sorted({time for signal in second for time, _ in signal.changes[1:]})
-    for signal in second:
-        own = signals.get(signal.name)
-        if own is None:
-            raise ValueError(f"{signal.name} is not driven by the first frames")
-        if times and times[0] < when:
-            raise ValueError(f"{signal.name} changes at {times[0]:g} s, before the second frames start at {when:g} s")
-        if not signal.name.startswith("TQ"):
-            own.at(max(signal.changes[0][0], when), signal.changes[0][1])
-        for time in times:
-            own.at(time, signal.level(time))
-    return list(signals.values())
+WAVES = ["v(vout)", "v(rc)", "v(busy)"]
+# the clock runs on for a few periods after BUSY falls and then stops
+CLOCK_AFTER = 3
+# the longest step, in periods: the hold is most of the run and nothing switches in it
+LONGEST_STEP = 1 / 8
 
 
 def settled(waves, end, vref):
@@ -50,32 +43,70 @@ def drifts(waves, start, window, vref):
     return tuple(measure.drift(waves["time"], waves[name], start, window, vref) for name in ("vout", "rc"))
 
 
-def simulate(setting, name, title, signals, period, stop):
-    lines = core_deck(setting, title, signals, stop, period, ("v(vout)", "v(rc)"))
-    lines += [".control", "run", f"wrdata {name}.txt v(vout) v(rc)", ".endc"]
-    spice.run(setting.folder, name, lines)
-    return measure.read_wrdata(setting.folder / f"{name}.txt", ["vout", "rc"])
+def frame_end(waves, threshold, planned, period):
+    """The last fall of BUSY, which must come within a period of the planned end of the last frame."""
+    falls = measure.falling_edges(waves["time"], waves["busy"], threshold)
+    if not len(falls) or abs(falls[-1] - planned) > period:
+        raise measure.MeasurementError(f"BUSY does not fall within a period of {planned:.6g} s")
+    return float(falls[-1])
 
 
-def conversion(setting, mode, code):
-    """The far code, then the code, in one mode: the waveforms and the end of the second frame."""
+def reset(trims, mode):
+    """A plan that resets the sequencer in the given mode."""
+    plan = Plan(trims, PERIOD[mode])
+    plan.set_mode(mode, 0.0)
+    plan.signals["RST_N"].at(0.0, 0)
+    plan.cycle(PERIOD[mode], 2)
+    plan.signals["RST_N"].at(plan.time - PERIOD[mode] / 2, 1)
+    plan.cycle(PERIOD[mode])
+    return plan
+
+
+def simulate(setting, name, title, plan, mode, end, stop):
+    """The macro converting the plan's frames, the clock stopped CLOCK_AFTER periods after the last; waveforms and BUSY's fall."""
+    lines = setting.head(f"* {title}") + top_body(setting) + spice.supplies(setting, LOAD)
+    for signal in plan.signals.values():
+        lines += signal.lines(setting.vdd)
     period = PERIOD[mode]
-    start = 5 * period
-    end = start + 20 * period
-    stop = end + SETTLE_ROOM[mode] + (HOLD if mode == "fast" else 0)
-    signals = core_frames([FAR[code], code], mode, TRIM, start)
-    return simulate(setting, f"hold_{mode}_{code}", f"bourdac hold, {mode}, code {FAR[code]} then {code}", signals, period, stop), end
+    lines += [".save " + " ".join(WAVES), f".tran {period / 200:.6g} {stop:.9g} 0 {period * LONGEST_STEP:.6g}"]
+    lines += [".control", "run", f"wrdata {name}.txt " + " ".join(WAVES), ".endc"]
+    spice.run(setting.folder, name, lines)
+    waves = measure.read_wrdata(setting.folder / f"{name}.txt", ["vout", "rc", "busy"])
+    return waves, frame_end(waves, setting.vdd / 2, end, PERIOD[mode])
+
+
+def conversion_plan(trims, mode, code):
+    """The far code, then the code, in one mode: the plan, the end of the second frame and the end of the run."""
+    plan = reset(trims, mode)
+    end = plan.run(mode, [FAR[code], code])
+    plan.cycle(PERIOD[mode], CLOCK_AFTER)
+    return plan, end, end + SETTLE_ROOM[mode] + (HOLD if mode == "fast" else 0)
+
+
+def change_plan():
+    """A slow frame at one trim, then a fast frame at another that turns a trim group off: the plan and its ends."""
+    (first_mode, first_code, first_trim), (mode, code, trim) = CHANGE["before"], CHANGE["after"]
+    plan = reset({first_mode: first_trim, mode: trim}, first_mode)
+    plan.run(first_mode, [first_code])
+    plan.cycle(PERIOD[first_mode])
+    plan.set_mode(mode, plan.time - PERIOD[first_mode] / 2)
+    plan.cycle(PERIOD[mode], 2)
+    end = plan.run(mode, [code])
+    plan.cycle(PERIOD[mode], CLOCK_AFTER)
+    return plan, end, end + SETTLE_ROOM[mode] + HOLD
+
+
+def conversion(setting, trims, mode, code):
+    plan, end, stop = conversion_plan(trims, mode, code)
+    title = f"bourdac hold, {mode}, code {FAR[code]} then {code}, trim {trims[mode]}"
+    return simulate(setting, f"hold_{mode}_{code}", title, plan, mode, end, stop)
 
 
 def mode_change(setting):
-    """A slow frame at one trim, then a fast frame at another that turns a trim group off: the waveforms and the end of the fast frame."""
     (first_mode, first_code, first_trim), (mode, code, trim) = CHANGE["before"], CHANGE["after"]
-    start = 5 * PERIOD["fast"]
-    second = start + 10 * PERIOD[first_mode] + CHANGE_IDLE
-    end = second + 10 * PERIOD[mode]
-    signals = merged(core_frames([first_code], first_mode, first_trim, start), core_frames([code], mode, trim, second), second - CHANGE_IDLE / 2)
+    plan, end, stop = change_plan()
     title = f"bourdac hold, {first_mode} code {first_code} at trim {first_trim}, then {mode} code {code} at trim {trim}"
-    return simulate(setting, "hold_change", title, signals, PERIOD[mode], end + SETTLE_ROOM[mode] + HOLD), end
+    return simulate(setting, "hold_change", title, plan, mode, end, stop)
 
 
 def main():
@@ -86,20 +117,25 @@ def main():
         raise spice.SimulationError("the hold bench needs the row's code in SIGNOFF_CODE") from None
     if code not in FAR:
         raise spice.SimulationError(f"the hold bench takes code 8 or 255, not {code}")
-    figures = {}
-    for mode in PERIOD:
-        waves, end = conversion(setting, mode, code)
-        settle = settled(waves, end, setting.vref)
-        figures[f"{mode}_settle_us"] = 1e6 * settle
-        if mode == "fast":
-            change, rc_change = drifts(waves, end + settle, HOLD, setting.vref)
-            figures |= {"drift_lsb": abs(change), "signed_drift_lsb": change, "rc_drift_lsb": rc_change}
-    if code == CHANGE["after"][1]:
-        waves, end = mode_change(setting)
-        settle = settled(waves, end, setting.vref)
-        change, rc_change = drifts(waves, end + settle, HOLD, setting.vref)
-        figures |= {"change_settle_us": 1e6 * settle, "change_drift_lsb": abs(change), "change_signed_drift_lsb": change,
-                    "change_rc_drift_lsb": rc_change}
+    core, _ = blocks.simulate(setting, WORKERS)
+    trims = {mode: relaxation.pick_trim(core, mode) for mode in PERIOD}
+    figures = {f"{mode}_trim": trim for mode, trim in trims.items()}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = {mode: pool.submit(conversion, setting, trims, mode, code) for mode in PERIOD}
+        change = pool.submit(mode_change, setting) if code == CHANGE["after"][1] else None
+        for mode, future in runs.items():
+            waves, end = future.result()
+            settle = settled(waves, end, setting.vref)
+            figures[f"{mode}_settle_us"] = 1e6 * settle
+            if mode == "fast":
+                drift, rc_drift = drifts(waves, end + settle, HOLD, setting.vref)
+                figures |= {"drift_lsb": abs(drift), "signed_drift_lsb": drift, "rc_drift_lsb": rc_drift}
+        if change:
+            waves, end = change.result()
+            settle = settled(waves, end, setting.vref)
+            drift, rc_drift = drifts(waves, end + settle, HOLD, setting.vref)
+            figures |= {"change_settle_us": 1e6 * settle, "change_drift_lsb": abs(drift), "change_signed_drift_lsb": drift,
+                        "change_rc_drift_lsb": rc_drift}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

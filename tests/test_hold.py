@@ -3,50 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from benches.hold import drifts, merged, settled
-from bourdac.frames import PERIOD, core_frames
+from benches.hold import FAR, HOLD, PERIOD, change_plan, conversion_plan, drifts, frame_end, reset, settled
 from bourdac.measure import MeasurementError
-from bourdac.stimulus import Signal
 
 VREF = 1.2
 LSB = VREF / 256
-
-
-def change_signals():
-    start = 1e-6
-    second = start + 10 * PERIOD["slow"] + 2e-6
-    signals = merged(core_frames([255], "slow", 224, start), core_frames([8], "fast", 222, second), second - 1e-6)
-    return {signal.name: signal for signal in signals}, start, second
-
-
-def test_mode_change_keeps_the_first_trim_until_the_next_clear():
-    signals, start, second = change_signals()
-    assert signals["SPEED"].level(second - 1.5e-6) == 0
-    assert signals["SPEED"].level(second - 0.5e-6) == 1
-    # bit 5 is on at trim 224 and off at trim 222; bit 1 the other way round
-    assert signals["TQ5"].level(start + 5e-6) == 1
-    assert signals["TQ5"].level(second - 0.5e-6) == 1
-    assert signals["TQ5"].level(second + 0.5 * PERIOD["fast"]) == 1
-    assert signals["TQ5"].level(second + 1.5 * PERIOD["fast"]) == 0
-    assert signals["TQ1"].level(second - 0.5e-6) == 0
-    assert signals["TQ1"].level(second + 1.5 * PERIOD["fast"]) == 1
-
-
-def test_mode_change_moves_the_legs():
-    signals, start, second = change_signals()
-    # code 255 drives the slow leg up in every bit period, code 8 the fast leg only in bit 3
-    assert signals["UP_S"].level(start + 1.5 * PERIOD["slow"]) == 1
-    assert signals["UP_S"].level(second + 4.5 * PERIOD["fast"]) == 0
-    assert signals["UP_F"].level(start + 1.5 * PERIOD["slow"]) == 0
-    assert signals["UP_F"].level(second + 4.5 * PERIOD["fast"]) == 1
-    assert signals["UP_F"].level(second + 3.5 * PERIOD["fast"]) == 0
-
-
-def test_merge_refuses_overlap_and_strangers():
-    with pytest.raises(ValueError, match="before"):
-        merged(core_frames([255], "slow", 224, 1e-6), core_frames([8], "fast", 222, 5e-6), 10e-6)
-    with pytest.raises(ValueError, match="not driven"):
-        merged([Signal("CLR")], [Signal("CLR"), Signal("ODD")], 1e-6)
 
 
 def follower(time, end, tau, step):
@@ -80,3 +41,61 @@ def test_drifts_keep_sign_and_source():
     assert rc == pytest.approx(0.2e-3 / LSB)
     with pytest.raises(MeasurementError, match="no sample"):
         drifts(waves, 150e-6, 100e-6, VREF)
+
+
+def busy_wave(falls, stop=20e-6, step=1e-9):
+    time = np.arange(0, stop, step)
+    busy = np.zeros_like(time)
+    for rise, fall in falls:
+        busy[(time >= rise) & (time < fall)] = 1.8
+    return {"time": time, "busy": busy}
+
+
+def test_frame_end_takes_the_last_fall_of_busy():
+    waves = busy_wave([(1e-6, 3e-6), (5e-6, 7.0001e-6)])
+    assert frame_end(waves, 0.9, 7e-6, 200e-9) == pytest.approx(7.0001e-6, abs=2e-9)
+    with pytest.raises(MeasurementError, match="does not fall"):
+        frame_end(waves, 0.9, 3e-6, 200e-9)
+
+
+def test_frame_end_refuses_a_missing_fall():
+    with pytest.raises(MeasurementError, match="does not fall"):
+        frame_end(busy_wave([]), 0.9, 7e-6, 200e-9)
+    with pytest.raises(MeasurementError, match="does not fall"):
+        frame_end(busy_wave([(1e-6, 30e-6)]), 0.9, 7e-6, 200e-9)
+
+
+def test_reset_holds_the_sequencer_for_two_edges():
+    plan = reset({"fast": 97, "slow": 98}, "slow")
+    period = PERIOD["slow"]
+    assert plan.time == pytest.approx(4 * period)
+    assert plan.signals["RST_N"].level(2 * period) == 0
+    assert plan.signals["RST_N"].level(3 * period) == 1
+    assert plan.signals["SPEED"].level(0.0) == 0
+    # trim 98 is 0b01100010
+    assert [plan.signals[f"TRIM{bit}"].level(0.0) for bit in range(8)] == [0, 1, 0, 0, 0, 1, 1, 0]
+
+
+def test_conversion_plan_takes_the_far_code_first():
+    plan, end, stop = conversion_plan({"fast": 97, "slow": 98}, "fast", 8)
+    period = PERIOD["fast"]
+    first, second = plan.frames
+    assert (first[1], second[1]) == (FAR[8], 8)
+    assert second[2] - first[2] == pytest.approx(10 * period)
+    assert end == pytest.approx(second[2] + 10 * period)
+    assert stop - end > HOLD
+    # code 8 is on the inputs when the second frame is accepted, START low after it
+    assert [plan.signals[f"CODE{bit}"].level(second[2]) for bit in range(8)] == [0, 0, 0, 1, 0, 0, 0, 0]
+    assert plan.signals["START"].level(second[2] + period) == 0
+
+
+def test_change_plan_turns_trim_bit_5_off_while_idle():
+    plan, end, stop = change_plan()
+    (slow_mode, slow_code, slow_start), (fast_mode, fast_code, fast_start) = plan.frames
+    assert (slow_mode, slow_code, fast_mode, fast_code) == ("slow", 255, "fast", 8)
+    idle = fast_start - 1.5 * PERIOD["fast"]
+    assert idle > slow_start + 10 * PERIOD["slow"]
+    assert plan.signals["SPEED"].level(slow_start) == 0 and plan.signals["SPEED"].level(fast_start) == 1
+    assert plan.signals["TRIM5"].level(slow_start) == 1 and plan.signals["TRIM5"].level(fast_start) == 0
+    assert plan.signals["TRIM1"].level(slow_start) == 0 and plan.signals["TRIM1"].level(fast_start) == 1
+    assert stop - end > HOLD
