@@ -7,10 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from bourdac import frames, spice
+from bourdac import frames, measure, spice
 from model import blocks, relaxation
 
 JITTER = 100e-12
+CARRIES = (64, 128, 192)
 
 
 def write_transfer(folder, core, picks):
@@ -29,6 +30,9 @@ def model_figures(core, fits):
     figures = {"c_base_pf": core.c_base * 1e12}
     for bit, value in enumerate(core.c_trim):
         figures[f"c_trim{bit}_ff"] = value * 1e15
+    for bit, value in enumerate(core.c_pair):
+        figures[f"c_pair{bit}_ff"] = value * 1e15
+    figures["r_switch_ohm"] = max(core.r_trim)
     figures["leakage_mid_pa"] = float(np.polyval(core.leakage, core.vref / 2)) * 1e12
     figures["clear_residual_ppm"] = core.clear_residual * 1e6
     lsb = core.vref / relaxation.CODES
@@ -42,6 +46,7 @@ def model_figures(core, fits):
         figures[f"{mode}_r_up_trim_spread_pct"] = 100 * (max(ups) - min(ups)) / (path.r_line + path.r_up)
         figures[f"{mode}_r_down_trim_spread_pct"] = 100 * (max(downs) - min(downs)) / (path.r_line + path.r_down)
         figures[f"{mode}_c_line_ff"] = path.c_line * 1e15
+        figures[f"{mode}_c_leg_ff"] = path.c_leg * 1e15
         figures[f"{mode}_release_one_lsb"] = path.q_one / core.total(128) / lsb
         figures[f"{mode}_release_zero_lsb"] = path.q_zero / core.total(128) / lsb
 
@@ -65,14 +70,21 @@ def model_figures(core, fits):
     return figures, picks
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     setting = spice.Setting()
     core, fits = blocks.simulate(setting)
+    blocks_cpu = cpu_seconds()
     figures, picks = model_figures(core, fits)
+    figures["blocks_cpu_s"] = blocks_cpu
     write_transfer(setting.folder, core, picks)
     with ThreadPoolExecutor(2) as pool:
         measured = dict(zip(picks, pool.map(lambda mode: frames.core_errors(setting, mode, picks[mode], frames.CODES), picks)))
-    gaps = []
+    gaps, steps = [], []
     for mode, errors in measured.items():
         predicted = relaxation.code_error(relaxation.sequence(core, mode, picks[mode], frames.CODES), core.vref, frames.CODES)
         gap = np.asarray(predicted) - np.asarray(errors)
@@ -83,9 +95,18 @@ def main():
         for code, error, model in zip(frames.CODES, errors, predicted):
             figures[f"{mode}_code{code}_core_lsb"] = error
             figures[f"{mode}_code{code}_model_lsb"] = model
+        core_steps, uppers = measure.adjacent_steps(list(errors), frames.CODES)
+        model_steps, _ = measure.adjacent_steps(list(predicted), frames.CODES)
+        for upper in CARRIES:
+            if upper not in uppers:
+                raise relaxation.ModelError(f"the bench codes hold no step to {upper}")
+            at = uppers.index(upper)
+            figures[f"{mode}_step{upper}_core_lsb"] = core_steps[at]
+            figures[f"{mode}_step{upper}_model_lsb"] = model_steps[at]
+            steps.append(abs(model_steps[at] - core_steps[at]))
     figures["agreement_lsb"] = max(gaps)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["step_gap_lsb"] = max(steps)
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0 if all(math.isfinite(value) for value in figures.values()) else 1

@@ -21,7 +21,11 @@ class ModelError(Exception):
 
 @dataclass(frozen=True)
 class Path:
-    """One driver leg and the line sections between it and the RC node."""
+    """One driver leg and the line sections between it and the RC node.
+
+    c_line is the line's own body, spread along its sections. c_leg sits on the leg node, which the driver holds
+    through every bit, so its charge reaches the RC node only once the leg is released after the MSB.
+    """
 
     sections: int
     r_line: float
@@ -30,21 +34,26 @@ class Path:
     r_down: float
     q_one: float = 0.0
     q_zero: float = 0.0
+    c_leg: float = 0.0
 
     def check(self, name):
         for key in ("r_line", "r_up", "r_down"):
             if not getattr(self, key) > 0:
                 raise ModelError(f"{name} path: {key} = {getattr(self, key)} is not positive")
-        if not self.c_line >= 0 or not all(math.isfinite(getattr(self, key)) for key in ("c_line", "q_one", "q_zero")):
-            raise ModelError(f"{name} path: line capacitance or release charge is not a finite figure")
+        if not all(math.isfinite(getattr(self, key)) for key in ("c_line", "c_leg", "q_one", "q_zero")):
+            raise ModelError(f"{name} path: a capacitance or release charge is not a finite figure")
+        if not (self.c_line >= 0 and self.c_leg >= 0):
+            raise ModelError(f"{name} path: negative line or leg capacitance")
 
 
 @dataclass(frozen=True)
 class Core:
     """What the model knows of the core at one corner.
 
-    c_base is the RC node's own capacitance at trim code 0, the lines excluded; c_trim holds the capacitance that
-    each trim bit adds. leakage is the current into the RC node on the hold, as a polynomial in V(rc).
+    c_base is the RC node's own capacitance at trim code 0, the lines and legs excluded; c_trim holds the capacitance
+    that each trim bit adds, c_pair what two neighbouring bits add together beyond that, and r_trim the resistance of
+    the switch in series with a bit that is on (none when 0). leakage is the current into the RC node on the hold,
+    as a polynomial in V(rc).
     """
 
     fast: Path
@@ -56,32 +65,40 @@ class Core:
     leakage: tuple = (0.0,)
     clear_residual: float = 0.0
     period: dict = field(default_factory=lambda: {"fast": 200e-9, "slow": 2e-6})
+    r_trim: tuple = (0.0,) * BITS
+    c_pair: tuple = (0.0,) * (BITS - 1)
 
     def check(self):
         self.fast.check("fast")
         self.slow.check("slow")
-        if len(self.c_trim) != BITS or not self.c_base > 0:
-            raise ModelError(f"trim array needs a positive base and {BITS} bits: {self.c_base}, {self.c_trim}")
-        if not all(math.isfinite(value) for value in (*self.c_trim, *self.leakage, self.clear_residual)):
+        if len(self.c_trim) != BITS or len(self.r_trim) != BITS or len(self.c_pair) != BITS - 1 or not self.c_base > 0:
+            raise ModelError(f"trim array needs a positive base and {BITS} bits: {self.c_base}, {self.c_trim}, "
+                             f"{self.r_trim}, {self.c_pair}")
+        figures = (*self.c_trim, *self.r_trim, *self.c_pair, *self.leakage, self.clear_residual)
+        if not all(math.isfinite(value) for value in figures):
             raise ModelError("a trim, leakage or clear figure is not finite")
+        if any(value < 0 for value in self.r_trim):
+            raise ModelError(f"negative trim switch resistance: {self.r_trim}")
         return self
 
     def capacitance(self, trim):
-        return self.c_base + sum(self.c_trim[bit] for bit in range(BITS) if trim >> bit & 1)
+        single = sum(self.c_trim[bit] for bit in range(BITS) if trim >> bit & 1)
+        return self.c_base + single + sum(self.c_pair[bit] for bit in range(BITS - 1) if trim >> bit & 3 == 3)
 
     def paths(self, mode):
         """The driven path and the one left hanging from the RC node."""
         return (self.fast, self.slow) if mode == "fast" else (self.slow, self.fast)
 
     def total(self, trim):
-        return self.capacitance(trim) + self.fast.c_line + self.slow.c_line
+        return self.capacitance(trim) + sum(path.c_line + path.c_leg for path in (self.fast, self.slow))
 
 
 class Network:
-    """Nodes from the driven leg along its line to the RC node and on along the idle line to the idle leg.
+    """Nodes from the driven leg along its line to the RC node and on along the idle line to the idle leg, then one
+    node for each trim bit that is on and has a switch resistance.
 
     Each line section is SEGMENTS pi sections of its share of R and C, so the line's own charge moves as a
-    distributed line's does, and the driver sits between its source and the first node.
+    distributed line's does, and the driver sits between its source and the first node, the leg.
     """
 
     def __init__(self, core, mode, trim):
@@ -90,14 +107,25 @@ class Network:
         for path in (driven, idle):
             count = path.sections * SEGMENTS
             resistors += [(path.r_line / count, path.c_line / count)] * count
-        size = len(resistors) + 1
+        switched = [bit for bit in range(BITS) if trim >> bit & 1 and core.r_trim[bit] > 0]
+        chain = len(resistors) + 1
+        size = chain + len(switched)
         self.g = np.zeros((size, size))
         c = np.zeros(size)
         for index, (resistance, capacitance) in enumerate(resistors):
             self.g[index:index + 2, index:index + 2] += np.array([[1, -1], [-1, 1]]) / resistance
             c[index:index + 2] += capacitance / 2
+        c[0] += driven.c_leg
+        c[chain - 1] += idle.c_leg
         rc = driven.sections * SEGMENTS
+
+        # a switched trim bit is its capacitor behind the switch, the order of the two making no difference
         c[rc] += core.capacitance(trim)
+        for node, bit in enumerate(switched, chain):
+            conductance = 1 / core.r_trim[bit]
+            self.g[np.ix_([rc, node], [rc, node])] += np.array([[1, -1], [-1, 1]]) * conductance
+            c[rc] -= core.c_trim[bit]
+            c[node] += core.c_trim[bit]
         self.c = c
         self.driven = driven
         self.period = core.period[mode]
@@ -268,9 +296,10 @@ def without(core, part):
     """The core with one contribution switched off, keeping the total capacitance."""
     if part == "release":
         return replace(core, fast=replace(core.fast, q_one=0.0, q_zero=0.0), slow=replace(core.slow, q_one=0.0, q_zero=0.0))
-    if part == "line":
-        moved = core.fast.c_line + core.slow.c_line
-        return replace(core, c_base=core.c_base + moved, fast=replace(core.fast, c_line=0.0), slow=replace(core.slow, c_line=0.0))
+    if part in ("line", "leg"):
+        key = f"c_{part}"
+        moved = getattr(core.fast, key) + getattr(core.slow, key)
+        return replace(core, c_base=core.c_base + moved, fast=replace(core.fast, **{key: 0.0}), slow=replace(core.slow, **{key: 0.0}))
     if part == "skew":
         even = {path: math.sqrt(getattr(core, path).r_up * getattr(core, path).r_down) for path in ("fast", "slow")}
         return replace(core, fast=replace(core.fast, r_up=even["fast"], r_down=even["fast"]),
@@ -282,4 +311,4 @@ def without(core, part):
     raise ModelError(f"no contribution called {part}")
 
 
-PARTS = ("release", "line", "skew", "leakage", "clear")
+PARTS = ("release", "leg", "line", "skew", "leakage", "clear")
