@@ -126,13 +126,33 @@ passives against transistors it falls short (see Not built or not met).
 Model
 -----
 
-The model in ``model/`` takes the core as a linear network at one corner: the driven leg's pull-up or pull-down
-resistance, the line as RC sections (two pi segments a section, eleven sections in all), the RC node with its trim
-capacitance, and the idle line hanging from the RC node. Over one bit period the node voltages move by the matrix
-exponential of the network with the leg on, toward VREF for a 1 and toward VSS for a 0. At the release the leg lets
-go, its gate edges add a charge that depends on the last bit, and the network runs for 0.98 of a period with the leg
-off, so the line shares its charge with C. Leakage over that time is added, and each frame starts from the previous
-held value times the clear residual.
+The model in ``model/`` takes the core as a linear network at one corner. The driven leg is a node with its own
+capacitance C_leg, driven through the leg's pull-up or pull-down resistance. The line is RC sections that carry the
+poly body (two pi segments a section, eleven sections in all). The RC node carries the base capacitance, and each trim
+bit that is on hangs from it as its capacitor behind its switch's resistance R_sw. The idle line hangs from the RC
+node with the idle leg's capacitance at its end. The trim capacitance of a code is the sum of its bits' capacitances
+less 1 to 3.2 fF for each pair of neighbouring bits that are both on. Neighbouring bottom plates couple to each other
+(1 to 1.7 fF in the extraction), and a bit that is off next to one that is on adds that coupling in series with its
+own capacitor, so each bit alone counts a little more than it adds beside its neighbour.
+
+With v the node voltages, C the node capacitances and G the conductances between nodes, one bit period with level L
+(VREF for a 1, VSS for a 0) and driver resistance R_d is::
+
+    v(t + T) = L + exp(−C⁻¹ (G + e₀ e₀ᵀ / R_d) T) (v(t) − L)
+
+where e₀ selects the leg node. The driver holds the leg through every bit, so C_leg draws its charge from VREF or VSS
+and none from the RC node. At the release the leg lets go, its gate edges add a charge q₁ or q₀ that depends on the
+last bit, and the network runs for 0.98 of a period with the leg off::
+
+    v_held = exp(−C⁻¹ G 0.98 T) (v + q e_rc / C_rc)
+
+The leg and the line then share their charge with C, which after the MSB moves the held value by about
+C_leg (b₇ VREF − V)/C_total, a step between codes 127 and 128 that no trim removes. Leakage over the hold is added,
+and each frame starts from the previous held value times the clear residual.
+
+While current flows, V(rc) stands I (C_k/C_total)² R_sw above the charge-weighted voltage of the trim array for each
+bit k that is on, and the drop vanishes once the leg lets go. The network carries it, so the fits below read the
+block simulations' V(rc) as it is.
 
 Its parameters come from block simulations of the extracted core, loaded by the buffer and bias, at the same corner,
 run by the ``model`` bench itself (``model/blocks.py``):
@@ -142,21 +162,32 @@ run by the ``model`` bench itself (``model/blocks.py``):
 
    * - Parameter
      - Block simulation
-   * - RC node capacitance at trim code 0, and each trim bit's capacitance
-     - small-signal run at 10 kHz of nine cores at codes 0 and 2^k, legs off, V(rc) at 0.6 V, in each mode
+   * - RC node capacitance at trim code 0, each trim bit's capacitance, and each neighbouring pair's term
+     - small-signal run at 10 kHz of sixteen bare cores at codes 0, 2^k and 3 × 2^k, legs off, V(rc) at 0.6 V, and
+       of one core loaded by the buffer in each mode (in a deck of its own)
+   * - Trim switch resistance R_sw
+     - the conductance that each bit adds at 1 MHz in the bare cores' run, against (ωC_k)², fitted as one slope over
+       the eight bits, since every bit has the same switch
+   * - Line body of each path
+     - the bare cores' run on a replica of the line's poly devices and the body capacitance of the extraction, every
+       node joined
    * - Hold leakage into the RC node against V(rc)
-     - DC sweep of the same run at 0.1, 0.6 and 1.1 V
+     - DC sweep of the loaded core at 0.1, 0.6 and 1.1 V
    * - Line resistance of each path
      - leg and RC voltages and the RC slope half way through a charge
    * - Pull-up and pull-down resistance of each leg
      - the one-period charge from 0 V and discharge from VREF, at trim codes 0 and 255, fitted by the model's own
        network from the moment the leg crosses VREF/2
-   * - Line charge returned at release
-     - jumps of V(rc) across the release after one period (leg and RC far apart) less those after sixteen periods
-   * - Release charge after a 1 and after a 0
-     - jumps after sixteen periods, where leg, line and RC sit at one voltage
+   * - Leg capacitance C_leg of each path
+     - jumps of V(rc) across the release after one period (leg and RC far apart, as after codes 127 and 128) less
+       those after twelve periods, fitted by the model's own network
+   * - Release charges q₁ and q₀
+     - jumps after twelve periods, where leg, line and RC sit at one voltage
    * - Clear residual
      - V(rc) after one clear period from VREF
+
+C_leg is fitted rather than taken from the extraction's small-signal figure, because the release with the leg
+carrying its current returns a little less than that figure (see the design notes, Model).
 
 The trim code of each mode is the one with the smallest largest \|DNL\| over the 256 codes, the smaller largest code
 error breaking ties. DNL is each step against the mean step between codes 0 and 255, less one. INL is the distance

@@ -783,6 +783,119 @@ Agreement with the core in fast mode
    agreements are 0.163 and 0.111 LSB at tt, 0.188 and 0.126 LSB at the slow corner and 0.206 and 0.110 LSB at the
    fast corner (``signoff run signoff/bourdac.toml`` on commit 36fcd46, extracted core), and the row is met.
 
+Carry step understated by the line charge
+   At tt in fast mode the core run of the ``model`` bench (trim 97, the 16 codes back to back) stepped −0.51, +0.07
+   and −0.58 LSB at 63/64, 127/128 and 191/192, and the model −0.29, +0.14 and −0.29 LSB (``signoff sim
+   signoff/bourdac.toml model --corner tt -j 1``, commit 839aa44, extracted core). The model had fitted the release
+   jumps with 71 fF of line charge, spread along the line so that it trades with RC at every bit. The extracted LEG_F
+   holds 47 to 49 fF (small-signal, both legs off), which the driver holds through every bit and gives to C only at
+   the release after the MSB. The ``release`` bench's jumps after codes 127 and 128 (−0.311 and +0.287 LSB) suggest
+   only about 20 fF, because they are read against V(rc) at the release instant, while the charging current still
+   flows through the switch of trim bit 7. That switch (nfet_01v8 w=1 l=0.15, 815 ohm at tt) sits behind 2.79 pF, so
+   V(rc) stands I (C7/C)² R_sw, 0.27 LSB at 19 µA, above the charge-weighted voltage of the array, and the drop is gone
+   a few nanoseconds after the release. Probe copies of the release bench's fast frames at tt (extracted core, trim
+   128, 50 fF for the buffer) separate the parts:
+
+   1. Ammeters on every element on LEG_F: after the code-128 release 28.9 fC reaches RC from the fast line and 2.5 fC
+      of it goes on into the idle slow line, while V(rc) moves by only 1.34 mV.
+   2. Bit 7's bottom plate tied to VSS: the jumps become −0.605 and +0.585 LSB.
+   3. Gates static with both legs off, LEG_F and RC set by ideal switches to the release's levels and let go
+      together: −0.677 and +0.664 LSB, 48 fF over 0.625 V. Large-signal junction and overlap charge match the
+      small-signal figure.
+   4. The model bench's core run with a linear 100 fF in place of the buffer: −0.517, +0.070 and −0.576 LSB against
+      −0.513, +0.070 and −0.577 LSB with it, so the buffer's input charge adds nothing at the carries.
+
+   The 0.07 LSB a side between runs 2 and 3 comes with the real release, where the gate edges act on a leg that
+   carries its current. It was not separated further. The model now holds each leg's capacitance on its own node,
+   the line keeps its poly body, and each trim bit that is on sits behind the switch resistance (Model in the
+   datasheet). Attempts a to c were refitted from the block runs of the bench at the corner named, before the pair
+   terms of c were added:
+
+   a. Leg fitted without the switch resistance (tt): 32 fF on LEG_F, and the steps at 63/64 and 191/192 missed the
+      core's by 0.13 and 0.19 LSB.
+   b. Leg taken from the extraction's 48 fF (tt): the step at 127/128 came out 0.22 LSB above the core's. The fit
+      gives 42.2 fF.
+   c. Leg fitted with the switch resistance: the steps agreed within 0.064 LSB at tt and 0.071 LSB at the slow
+      corner, and missed by 0.106 LSB at the fast corner (slow mode, 127/128). The pull-up and pull-down fits moved
+      by 0.1% of the path between trim codes 0 and 255, and a block run at code 208 fitted nearer code 0's. The trim
+      capacitance does not add up bit by bit: at the fast corner code 255 was 15 fF below the sum of its bits in a
+      small-signal run of 21 codes, and a 1 µA charge into bare cores gave the same. Neighbouring bottom plates
+      couple 1 to 1.7 fF, so the run now measures each pair of neighbouring bits as well. Those terms (−1.0 to
+      −3.2 fF) bring every code of that run within 0.22 fF, and the trim spread of the driver fits fell to 0.02 to
+      0.06% of the path.
+   d. Each one-period drive of the block runs after a drive the other way, as in codes 127 and 128: the steps moved
+      by 0.002 LSB, so the schedule stays as it was.
+
+   With the leg, the switch resistance and the pairs (``signoff sim signoff/bourdac.toml model --corner CORNER -j 1``
+   at tt, slow and fast on commit e512255, extracted core, block runs two at a time), the steps are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, mode
+        - Trim
+        - C_leg
+        - 63/64 core, model
+        - 127/128 core, model
+        - 191/192 core, model
+        - Agreement
+        - DNL (model)
+      * - tt, fast
+        - 96
+        - 42.2 fF
+        - −0.360, −0.399
+        - +0.387, +0.401
+        - −0.424, −0.396
+        - 0.057 LSB
+        - 0.401 LSB
+      * - tt, slow
+        - 98
+        - 27.7 fF
+        - −0.423, −0.470
+        - +0.259, +0.274
+        - −0.439, −0.468
+        - 0.079 LSB
+        - 0.470 LSB
+      * - slow, fast
+        - 24
+        - 41.9 fF
+        - −0.526, −0.611
+        - −0.038, −0.044
+        - −0.654, −0.606
+        - 0.086 LSB
+        - 0.610 LSB
+      * - slow, slow
+        - 25
+        - 27.0 fF
+        - −0.461, −0.529
+        - +0.371, +0.355
+        - −0.481, −0.525
+        - 0.104 LSB
+        - 0.529 LSB
+      * - fast, fast
+        - 206
+        - 40.8 fF
+        - −0.425, −0.439
+        - +0.187, +0.237
+        - −0.465, −0.438
+        - 0.038 LSB
+        - 0.439 LSB
+      * - fast, slow
+        - 208
+        - 28.1 fF
+        - −0.467, −0.497
+        - −0.023, +0.016
+        - −0.479, −0.496
+        - 0.061 LSB
+        - 0.496 LSB
+
+   Every step is within 0.085 LSB of the core's. The ``dnl`` row (0.5 LSB) is now missed at the slow corner, at
+   0.610 LSB in fast mode and 0.529 LSB in slow mode, and ``inl_fast`` at tt and the slow corner (0.503 and
+   0.540 LSB). With the legs' capacitance moved onto C the model's largest DNL falls to 0.08, 0.04 and 0.04 LSB in fast
+   mode and 0.36, 0.23 and 0.17 LSB in slow mode (tt, slow, fast), so the legs set the carry step. In slow mode the
+   line body acts beside them (0.44, 0.39 and 0.32 LSB with only the body moved onto C). The fix belongs in the
+   driver and the line, not in the model.
+
 CI time of the block simulations
    The first whole run with the model took 37 minutes on 8 cores (``signoff run signoff/bourdac.toml`` on commit
    36fcd46), over CI's 30. The model's trim-array deck held eighteen cores each loaded by its own buffer and bias,
@@ -790,6 +903,13 @@ CI time of the block simulations
    now holds one bare core per trim code and one buffered core per mode, the path runs step at a 100th of a period
    with twelve-period drives (the path figures moved by 0.0013 LSB or less), and the model bench fell from 656 to
    139 s of CPU at tt. ``.ci/run`` then took 21 minutes.
+
+   The pairs of neighbouring trim bits took the deck to sixteen bare cores, and it then took 78 s of CPU at tt,
+   because the buffers' operating point needs gmin stepping over the whole deck at every analysis. The bare cores and
+   the line replicas now run in one deck (6.6 s) and the two buffered cores in another (7.5 s). The block runs took
+   79.7, 69.5 and 81.4 s of CPU at tt, the slow and the fast corner, against 108.5 s at tt on commit 839aa44, and the
+   whole bench 135, 130 and 145 s, in 93, 72 and 82 s of wall time with the block runs two at a time
+   (``signoff sim signoff/bourdac.toml model -j 1``, commit e512255).
 
 Crossings
 ---------
