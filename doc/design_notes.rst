@@ -909,7 +909,8 @@ CI time of the block simulations
    the line replicas now run in one deck (6.6 s) and the two buffered cores in another (7.5 s). The block runs took
    79.7, 69.5 and 81.4 s of CPU at tt, the slow and the fast corner, against 108.5 s at tt on commit 839aa44, and the
    whole bench 135, 130 and 145 s, in 93, 72 and 82 s of wall time with the block runs two at a time
-   (``signoff sim signoff/bourdac.toml model -j 1``, commit e512255).
+   (``signoff sim signoff/bourdac.toml model -j 1``, commit e512255). The machine was shared with other runs, and a
+   second run at tt gave the same figures in 100.6 s of CPU for the block runs.
 
 Crossings
 ---------

@@ -70,6 +70,19 @@ def model_figures(core, fits):
     return figures, picks
 
 
+def carry_steps(core_errors, model_errors, codes):
+    """The core's and the model's step into each code of CARRIES, and the largest gap between the two."""
+    core_steps, uppers = measure.adjacent_steps(list(core_errors), list(codes))
+    model_steps, _ = measure.adjacent_steps(list(model_errors), list(codes))
+    carries = {}
+    for upper in CARRIES:
+        if upper not in uppers:
+            raise relaxation.ModelError(f"the codes hold no step into {upper}")
+        at = uppers.index(upper)
+        carries[upper] = (core_steps[at], model_steps[at])
+    return carries, max(abs(model - core) for core, model in carries.values())
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -95,15 +108,11 @@ def main():
         for code, error, model in zip(frames.CODES, errors, predicted):
             figures[f"{mode}_code{code}_core_lsb"] = error
             figures[f"{mode}_code{code}_model_lsb"] = model
-        core_steps, uppers = measure.adjacent_steps(list(errors), frames.CODES)
-        model_steps, _ = measure.adjacent_steps(list(predicted), frames.CODES)
-        for upper in CARRIES:
-            if upper not in uppers:
-                raise relaxation.ModelError(f"the bench codes hold no step to {upper}")
-            at = uppers.index(upper)
-            figures[f"{mode}_step{upper}_core_lsb"] = core_steps[at]
-            figures[f"{mode}_step{upper}_model_lsb"] = model_steps[at]
-            steps.append(abs(model_steps[at] - core_steps[at]))
+        carries, gap = carry_steps(errors, predicted, frames.CODES)
+        for upper, (core_step, model_step) in carries.items():
+            figures[f"{mode}_step{upper}_core_lsb"] = core_step
+            figures[f"{mode}_step{upper}_model_lsb"] = model_step
+        steps.append(gap)
     figures["agreement_lsb"] = max(gaps)
     figures["step_gap_lsb"] = max(steps)
     figures["cpu_s"] = cpu_seconds()

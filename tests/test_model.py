@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from bourdac import measure
-from model import blocks, relaxation
+from model import bench, blocks, relaxation
 from model.relaxation import Core, ModelError, Path as LinePath, replace
 
 CASES = Path(__file__).parent / "cases"
@@ -426,3 +426,30 @@ def test_path_run_without_leg_edges_fails():
     waves["leg"] = np.zeros(len(waves["time"]))
     with pytest.raises(ModelError):
         blocks.path_figures(waves, period, VREF)
+
+
+# steps at the carries against the core
+
+def test_carry_steps_of_the_core_and_the_model():
+    codes = [0, 63, 64, 127, 128, 191, 192, 255]
+    core = [0.0, 0.1, -0.4, -0.2, 0.2, 0.2, -0.4, 0.0]
+    model = [0.0, 0.1, -0.3, -0.2, 0.3, 0.2, -0.25, 0.0]
+    carries, gap = bench.carry_steps(core, model, codes)
+    assert carries[64] == pytest.approx((-0.5, -0.4))
+    assert carries[128] == pytest.approx((0.4, 0.5))
+    assert carries[192] == pytest.approx((-0.6, -0.45))
+    assert gap == pytest.approx(0.15)
+    # the larger gap wins whichever carry holds it and whatever its sign
+    codes = [63, 64, 127, 128, 191, 192]
+    flat = [0.0] * 6
+    _, gap = bench.carry_steps(flat, [0.0, 0.3, 0.0, 0.0, 0.0, -0.1], codes)
+    assert gap == pytest.approx(0.3)
+    _, gap = bench.carry_steps(flat, [0.0, 0.1, 0.0, 0.0, 0.0, -0.3], codes)
+    assert gap == pytest.approx(0.3)
+
+
+def test_carry_steps_need_every_carry():
+    with pytest.raises(ModelError):
+        bench.carry_steps([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], [63, 64, 128])
+    with pytest.raises(measure.MeasurementError):
+        bench.carry_steps([0.0, 0.1], [0.0, 0.1], [63, 65])
