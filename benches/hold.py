@@ -16,6 +16,8 @@ from model import blocks, relaxation
 WORKERS = 3
 FAR = {8: 255, 255: 8}
 HOLD = 100e-6
+# the drift after a plain conversion is held at the fast corner, where leakage is largest; elsewhere it settles only
+DRIFT_CORNER = "fast"
 SETTLE_ROOM = {"fast": 15e-6, "slow": 120e-6}
 BAND_LSB = 0.1
 CHANGE = {"before": ("slow", 255, 224), "after": ("fast", 8, 222)}
@@ -75,12 +77,12 @@ def simulate(setting, name, title, plan, mode, end, stop):
     return waves, frame_end(waves, setting.vdd / 2, end, PERIOD[mode])
 
 
-def conversion_plan(trims, mode, code):
+def conversion_plan(trims, mode, code, hold):
     """The far code, then the code, in one mode: the plan, the end of the second frame and the end of the run."""
     plan = reset(trims, mode)
     end = plan.run(mode, [FAR[code], code])
     plan.cycle(PERIOD[mode], CLOCK_AFTER)
-    return plan, end, end + SETTLE_ROOM[mode] + (HOLD if mode == "fast" else 0)
+    return plan, end, end + SETTLE_ROOM[mode] + (HOLD if hold else 0)
 
 
 def change_plan():
@@ -96,8 +98,8 @@ def change_plan():
     return plan, end, end + SETTLE_ROOM[mode] + HOLD
 
 
-def conversion(setting, trims, mode, code):
-    plan, end, stop = conversion_plan(trims, mode, code)
+def conversion(setting, trims, mode, code, hold):
+    plan, end, stop = conversion_plan(trims, mode, code, hold)
     title = f"bourdac hold, {mode}, code {FAR[code]} then {code}, trim {trims[mode]}"
     return simulate(setting, f"hold_{mode}_{code}", title, plan, mode, end, stop)
 
@@ -121,13 +123,14 @@ def main():
     trims = {mode: relaxation.pick_trim(core, mode) for mode in PERIOD}
     figures = {f"{mode}_trim": trim for mode, trim in trims.items()}
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = {mode: pool.submit(conversion, setting, trims, mode, code) for mode in PERIOD}
+        held = {mode: mode == "fast" and setting.corner == DRIFT_CORNER for mode in PERIOD}
+        runs = {mode: pool.submit(conversion, setting, trims, mode, code, held[mode]) for mode in PERIOD}
         change = pool.submit(mode_change, setting) if code == CHANGE["after"][1] else None
         for mode, future in runs.items():
             waves, end = future.result()
             settle = settled(waves, end, setting.vref)
             figures[f"{mode}_settle_us"] = 1e6 * settle
-            if mode == "fast":
+            if held[mode]:
                 drift, rc_drift = drifts(waves, end + settle, HOLD, setting.vref)
                 figures |= {"drift_lsb": abs(drift), "signed_drift_lsb": drift, "rc_drift_lsb": rc_drift}
         if change:

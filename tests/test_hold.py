@@ -77,13 +77,14 @@ def test_reset_holds_the_sequencer_for_two_edges():
 
 
 def test_conversion_plan_takes_the_far_code_first():
-    plan, end, stop = conversion_plan({"fast": 97, "slow": 98}, "fast", 8)
+    plan, end, stop = conversion_plan({"fast": 97, "slow": 98}, "fast", 8, True)
     period = PERIOD["fast"]
     first, second = plan.frames
     assert (first[1], second[1]) == (FAR[8], 8)
     assert second[2] - first[2] == pytest.approx(10 * period)
     assert end == pytest.approx(second[2] + 10 * period)
     assert stop - end > HOLD
+    assert conversion_plan({"fast": 97, "slow": 98}, "fast", 8, False)[2] - end < HOLD
     # code 8 is on the inputs when the second frame is accepted, START low after it
     assert [plan.signals[f"CODE{bit}"].level(second[2]) for bit in range(8)] == [0, 0, 0, 1, 0, 0, 0, 0]
     assert plan.signals["START"].level(second[2] + period) == 0
