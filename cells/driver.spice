@@ -6,12 +6,13 @@ xpw2 vmax VREF VDD vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xcw vmax VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, so a fast-leg gate edge droops vmax by about 0.1 v
 
 * fast leg
-xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ about 1% of 32 kohm; l=0.18 cuts its off current at zero gate drive by 200 for the supply order
-xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.18 nf=18 ad=1.096 as=1.218 pd=12.78 ps=14.2 $ within 20% of the pmos at every corner; l=0.18 for hold leakage
+xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=26.4 l=0.18 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ about 1.1% of 32 kohm, as large as the pull-up and pull-down skew allows over the corners; l=0.18 cuts its off current at zero gate drive by 200 for the supply order
+xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.18 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ matched to the pmos between the slow and fast corners; l=0.18 for hold leakage
 
 * fast leg release compensation, switched after the leg is off
-xcpf LEG_F gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3 $ takes back the pmos release charge with a vref step, adding far less leg capacitance than a pmos dummy, l set on the extracted release bench
-xnfdum LEG_F gnfdum LEG_F VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.18 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 0.3 of the leg, since most of its channel leaves to vss, set with xcpf on the extracted release bench
+xcpf LEG_F gpfm sky130_fd_pr__cap_mim_m3_1 w=2 l=2.8 $ in series with xcpfa, so the leg carries about half the smallest mim
+xcpfa gpfm gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.8
+xnfm gpfm CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the series node in every clear period
 
 * fast pmos gate
 xnfu0 upfb UP_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,7 +30,7 @@ xpfu5 ponfs ponfb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xnfu6 gpf ponfs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ last stage on vmax, so a 0 from an unpowered vdd side leaves the leg off
 xpfu6 gpf ponfs vmax vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sharp release edge, so the leg stops within 0.1 ns of its data edge
 xnfu7 gpfc gpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the compensation edge trails the release
-xpfu7 gpfc gpf VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpfu7 gpfc gpf vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * fast nmos gate
 xnfd0 dnfb DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,16 +43,10 @@ xnfd3 nonfb nonf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpfd3 nonfb nonf VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only 1.2 v of drive, widened until the release timing met 0.1 ns
 xnfd4 gnf nonfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ release edge, sized with xpfd3
 xpfd4 gnf nonfb VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnfd5 gnfdum gnf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the dummy edge trails the release
-xpfd5 gnfdum gnf VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow leg
-xps LEG_S gps VREF VREF sky130_fd_pr__pfet_01v8 w=3.9 l=0.18 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ about 1% of 320 kohm, l=0.18 as in the fast leg
-xns LEG_S gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ within 20% of the pmos at every corner
-
-* slow leg dummies
-xpsdum LEG_S gpsdum LEG_S VREF sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the leg
-xnsdum LEG_S gnsdum LEG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the narrowest device, half the leg
+xps LEG_S gps VREF VREF sky130_fd_pr__pfet_01v8 w=2.6 l=0.18 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ about 1.1% of 320 kohm, small so its release charge needs no dummy; l=0.18 as in the fast leg
+xns LEG_S gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, so it follows the pmos over the corners
 
 * slow pmos gate
 xnsu0 upsb UP_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,8 +63,6 @@ xnsu5 ponss ponsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xpsu5 ponss ponsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsu6 gps ponss VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xpsu6 gps ponss vmax vmax sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xnsu7 gpsdum gps VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsu7 gpsdum gps vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow nmos gate
 xnsd0 dnsb DN_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,7 +75,5 @@ xnsd3 nonsb nons VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpsd3 nonsb nons VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsd4 gns nonsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsd4 gns nonsb VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnsd5 gnsdum gns VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsd5 gnsdum gns VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends driver

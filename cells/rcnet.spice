@@ -64,41 +64,41 @@ xs6 b6 TQ6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xs7 b7 TQ7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim bit 0
-xu0_0 RC b0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ unit of about 20 fF, a step of about 0.2% of tau
+xu0_0 RC b0 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46 $ larger than the 3.05 um unit of the upper groups, as its switch and sheet hold more of it off
 * trim bit 1
-xu1_0 RC b1 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu1_1 RC b1 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+xu1_0 RC b1 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xu1_1 RC b1 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
 * trim bit 2
-xu2_0 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu2_1 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu2_2 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu2_3 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+xu2_0 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+xu2_1 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+xu2_2 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+xu2_3 RC b2 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
 * trim bit 3
-xu3_0 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu3_1 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu3_2 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu3_3 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu3_4 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu3_5 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu3_6 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu3_7 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+xu3_0 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+xu3_1 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+xu3_2 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+xu3_3 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+xu3_4 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+xu3_5 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+xu3_6 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+xu3_7 RC b3 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
 * trim bit 4
-xu4_0 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_1 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_2 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_3 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_4 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_5 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_6 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_7 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_8 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_9 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_10 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_11 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_12 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_13 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_14 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xu4_15 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+xu4_0 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_1 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_2 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_3 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_4 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_5 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_6 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_7 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_8 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_9 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_10 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_11 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_12 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_13 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_14 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xu4_15 RC b4 sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 * trim bit 5
 xu5_0 RC b5 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
 xu5_1 RC b5 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05

@@ -6,14 +6,15 @@ snap internal
 set base_side 27.8
 set base_columns 2
 set base_rows 2
-set unit_side 3.05
 set line_l 7.07
 set sections 11
 set per_section 4
 set line_pitch 1.0
 
-# trim groups: columns and rows of one generator array each, msb first
-set groups {{7 8 16} {6 4 16} {5 2 16} {4 1 16} {3 1 8} {2 1 4} {1 1 2} {0 1 1}}
+# trim groups: columns, rows and unit side of one generator array each, msb first. The small groups
+# take larger units because their switch and sheet load a unit more, which the units offset so that
+# every trim step is about one unit.
+set groups {{7 8 16 3.05} {6 4 16 3.05} {5 2 16 3.05} {4 1 16 3.07} {3 1 8 3.09} {2 1 4 3.13} {1 1 2 3.22} {0 1 1 3.46}}
 
 proc um {value} { return "${value}um" }
 
@@ -72,8 +73,8 @@ box 0 0 0 0
 
 # capacitor arrays, top edges on one line
 set array_bottom 7.0
-set tallest [tcl::mathfunc::max {*}[lmap group $groups {lindex $group 2}]]
-set top [expr {$array_bottom + $tallest * ($unit_side + 1.6)}]
+set tallest [tcl::mathfunc::max {*}[lmap group $groups {expr {[lindex $group 2] * ([lindex $group 3] + 1.6)}}]]
+set top [expr {$array_bottom + $tallest}]
 set gap 3.0
 
 set base [place_device cbase sky130_fd_pr__cap_mim_m3_1 0 $top [list w $base_side l $base_side nx $base_columns ny $base_rows bconnect 0] ul]
@@ -83,13 +84,13 @@ paint_rect m3 $left $base_bottom $right [expr {$top - 0.6}]
 set x [expr {$right + 2 * $gap}]
 set trim_x {}
 foreach group $groups {
-    lassign $group bit columns rows
+    lassign $group bit columns rows side
     set name c$bit
     if {$rows > 1} {
-        lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 $x $top [list w $unit_side l $unit_side nx $columns ny $rows bconnect 0] ul] left bottom right
+        lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 $x $top [list w $side l $side nx $columns ny $rows bconnect 0] ul] left bottom right
     } else {
-        lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 $x [expr {$top - 0.6}] [list w $unit_side l $unit_side bconnect 0] ul] left bottom right
-        set strap [expr {$left + 0.2 + $unit_side / 2}]
+        lassign [place_device $name sky130_fd_pr__cap_mim_m3_1 $x [expr {$top - 0.6}] [list w $side l $side bconnect 0] ul] left bottom right
+        set strap [expr {$left + 0.2 + $side / 2}]
         paint_rect m4 [expr {$strap - 0.26}] [expr {($bottom + $top) / 2}] [expr {$strap + 0.26}] $top
     }
     paint_rect m3 $left $bottom $right [expr {$top - 0.6}]
@@ -171,13 +172,14 @@ set ports {}
 # width w, so neighbouring fingers share their drain. Each row starts with its leg devices next to
 # the line, then a gap for the clear link, then the gate stages.
 set driver_fast {
-    {nfdum nfet 2.25 0.18 1 leg_f gnfdum leg_f VSS}
-    {nf nfet 3.78 0.18 2 leg_f gnf VSS VSS}
-    {pf pfet 5 0.18 7 leg_f gpf VREF VREF}
-    {cpf mim 2 2.3 1 leg_f gpfc}
+    {nf nfet 2.1 0.18 2 leg_f gnf VSS VSS}
+    {pf pfet 4.4 0.18 6 leg_f gpf VREF VREF}
+    {cpf mim 2 2.8 1 leg_f gpfm}
+    {cpfa mim 2 2.8 1 gpfm gpfc}
+    {nfm nfet 0.42 0.15 1 gpfm CLR VSS VSS}
     {gap}
     {nfu7 nfet 0.42 0.15 1 gpfc gpf VSS VSS}
-    {pfu7 pfet 0.84 0.15 1 gpfc gpf VREF VREF}
+    {pfu7 pfet 0.84 0.15 1 gpfc gpf vmax vmax}
     {nfu6 nfet 3 0.15 1 gpf ponfs VSS VSS}
     {pfu6 pfet 7 0.15 1 gpf ponfs vmax vmax}
     {nfu5 nfet 1.5 0.15 1 ponfs ponfb VSS VSS}
@@ -192,8 +194,6 @@ set driver_fast {
     {pfu1 pfet 1.89 0.15 1 VDD upfb ponf1 VDD}
     {nfu0 nfet 0.42 0.15 1 upfb UP_F VSS VSS}
     {pfu0 pfet 0.84 0.15 1 upfb UP_F VDD VDD}
-    {nfd5 nfet 0.42 0.15 1 gnfdum gnf VSS VSS}
-    {pfd5 pfet 0.84 0.15 1 gnfdum gnf VREF VREF}
     {nfd4 nfet 1.5 0.15 1 gnf nonfb VSS VSS}
     {pfd4 pfet 3 0.15 1 gnf nonfb VREF VREF}
     {nfd3 nfet 0.42 0.15 1 nonfb nonf VSS VSS}
@@ -208,13 +208,9 @@ set driver_fast {
     {pw2 pfet 4 0.15 1 vmax VREF VDD vmax}
 }
 set driver_slow {
-    {nsdum nfet 0.42 0.18 1 leg_s gnsdum leg_s VSS}
-    {ns nfet 0.84 0.18 1 leg_s gns VSS VSS}
-    {ps pfet 3.9 0.18 1 leg_s gps VREF VREF}
-    {psdum pfet 2 0.18 1 leg_s gpsdum leg_s VREF}
+    {ns nfet 0.5 0.18 1 leg_s gns VSS VSS}
+    {ps pfet 2.6 0.18 1 leg_s gps VREF VREF}
     {gap}
-    {nsu7 nfet 0.42 0.15 1 gpsdum gps VSS VSS}
-    {psu7 pfet 0.84 0.15 1 gpsdum gps vmax vmax}
     {nsu6 nfet 0.6 0.15 1 gps ponss VSS VSS}
     {psu6 pfet 1.2 0.15 1 gps ponss vmax vmax}
     {nsu5 nfet 0.42 0.15 1 ponss ponsb VSS VSS}
@@ -229,8 +225,6 @@ set driver_slow {
     {psu1 pfet 1.26 0.15 1 pons1 upsb VDD VDD}
     {nsu0 nfet 0.42 0.15 1 upsb UP_S VSS VSS}
     {psu0 pfet 0.84 0.15 1 upsb UP_S VDD VDD}
-    {nsd5 nfet 0.42 0.15 1 gnsdum gns VSS VSS}
-    {psd5 pfet 0.84 0.15 1 gnsdum gns VREF VREF}
     {nsd4 nfet 0.42 0.15 1 gns nonsb VSS VSS}
     {psd4 pfet 0.84 0.15 1 gns nonsb VREF VREF}
     {nsd3 nfet 0.42 0.15 1 nonsb nons VSS VSS}
@@ -251,7 +245,7 @@ set supplies {VSS VDD VREF vmax}
 set fingered {leg_f}
 set track_pitch 0.8
 set row_y [expr {$line_y + 10.0}]
-set leg_y [expr {$row_y - 5.0}]
+set leg_y [expr {$row_y - 3.5}]
 set drain_y [expr {$row_y - 0.8}]
 set source_y [expr {$row_y + 0.5}]
 set clear_y [expr {$top + 7.0}]
@@ -381,11 +375,14 @@ proc driver_row {devices x0 direction} {
                 paint_rect m4 [expr {$cx - 0.25}] $drain_y [expr {$cx + 0.25}] $plate_y
                 via_stack $stack $drain_y 4
                 lappend stripes [list $drain $stack $drain_y via]
+                set bottom_x $cx
             } else {
-                lappend stripes [list $drain $cx $plate_y m4]
+                # both plates rise to their slots, so their stripes stand apart for the via stacks
+                lappend stripes [list $drain [expr {$cx - 0.6}] $plate_y m4]
+                set bottom_x [expr {$cx + 0.6}]
             }
             set cursor [expr {$cursor + $direction * (2 * $half + $clear + 1.0)}]
-            lappend stripes [list $gate $cx [expr {$plate_y + ($y1 - $y0) / 2.0 - 0.5}] m3]
+            lappend stripes [list $gate $bottom_x [expr {$plate_y + ($y1 - $y0) / 2.0 - 0.5}] m3]
             set facing {}
             continue
         }
@@ -432,7 +429,7 @@ proc driver_row {devices x0 direction} {
 # slots for a row's own nets, lowest first to the weakest nodes: each net takes the lowest slot
 # that is free along its span
 set slot_order {ponf nonf pons nons upfb dnfb upsb dnsb ponfb nonfb ponsb nonsb ponfs ponss
-    gpf gnf gps gns gpfc gnfdum gpsdum gnsdum UP_F DN_F UP_S DN_S CLR}
+    gpf gnf gps gns gpfc gpfm UP_F DN_F UP_S DN_S CLR}
 
 proc assign_slots {stripes extra} {
     global supplies slot_order row_y
