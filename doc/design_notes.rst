@@ -14,6 +14,119 @@ Trim ends
    corner 5.9 to 6.1% and the fast corner 5.6% inside the trim ends in both modes (``tau`` bench at codes 0 and 255,
    schematic).
 
+Carries
+   After the MSB period the fast leg floats, and its charge C_leg (b7 VREF - V(rc)) reaches C through the first line
+   section. In slow mode the ten driven sections and the slow leg do the same. The part b7 C_leg VREF steps every
+   carry, and no trim removes it. The figures below take it as the MSB term s = d128 - d64 - d192, where dN is the
+   change in code error from code N - 1 to code N, from core runs of the codes 62 to 64, 126 to 128 and 190 to 192
+   back to back (``bourdac.frames.core_errors``, core with buffer and bias, extracted). T/τ moves d64, d128 and d192
+   by a/2, a and a/2, so the best trim code leaves about s/3 on each carry. One trim code moves d128 by about
+   0.45 LSB, so the best code gives between s/3 and about s/3 + 0.15 LSB.
+
+   On commit 839aa44 LEG_F held 47.1 fF (AC at 10 kHz into LEG_F with both legs off and RC held at 0.6 V, tt,
+   extracted). Of this, 12.6 fF was the pmos, 10.5 fF the compensation MIM, 6.7 fF the nmos dummy, 4.3 fF the nmos
+   and 10.5 fF wiring. Magic gives a dummy whose source and drain both lie on a leg the whole diffusion of its type on
+   that leg as its source area, so the dummy carried about 2.4 um² of n junction that is drawn in the leg nmos. A
+   capacitor of 10 fF added to LEG_F of that extraction raised s by 0.29 LSB at tt in fast mode.
+
+   1. Smaller legs (commit 680ed0e). The pull-up and pull-down skew bounds the fast leg. From tt to the slow and fast
+      corners the pmos's on-resistance moves by +26% and -21%, while an nmos of wide fingers stays within 2%
+      (operating points of single devices at 10 mV), so their difference grows with the leg's resistance. By hand, on
+      an ideal relaxation with one trim for both edges, a skew of 0.3% of the path gives 0.18 LSB of INL and 1% gives
+      0.59 LSB. The fast pmos is now 26.4 um in six fingers and the nmos 4.2 um in two (352 and 392 ohm at tt,
+      schematic). The skew that the model fits (r_up - r_down over the path) is +0.02%, +0.27% and -0.22% at tt, slow
+      and fast, against +0.29%, +0.48% and +0.11% before (``signoff sim signoff/bourdac.toml model``).
+
+      Two 2 x 2.8 um MIMs in series on ``vmax`` take back the pmos's release charge with 7.0 fF on the leg, against
+      10.5 fF for one MIM on VREF. ``vmax`` follows VDD, which rises from the slow to the fast corner as the pmos's
+      own charge does, so the jump after code 255 spans -0.065 to +0.032 LSB over the corners against -0.092 to
+      +0.088 LSB before. Without the nmos dummy the nmos's own release charge gives -0.035 to -0.047 LSB after code
+      0. The slow leg lost both dummies and has a 2.6 um pmos and a 0.5 um nmos. At that width the nmos's resistance
+      rises by 21% at the slow corner, close to the pmos's 27%, so the slow path's fitted skew stays within 0.16%.
+      Its track lies 2.5 um above the nearest body track instead of 1 um. LEG_F now holds 28.9 fF (8.9 fF pmos,
+      7.0 fF MIMs, 2.4 fF nmos, 7.6 fF wiring) and LEG_S 30.1 fF against 41.9 fF, both by the AC method above, which
+      on LEG_S includes about 17 fF of the driven line seen from its end (by hand).
+
+      The trim steps were 16.5 to 45.9 fF, because a trim switch and its sheet hold off a larger share of the units
+      of a small group, and one code across a carry of the trim moved d128 by up to 0.9 LSB. The groups of bits 0 to
+      4 now have units of 3.46, 3.22, 3.13, 3.09 and 3.07 um against 3.05 um above, and every step lies between 20.0
+      and 23.0 fF.
+
+      The table gives s and the largest step between neighbouring codes in three runs, all on the extracted core, in
+      LSB. Before is the core run of the ``model`` bench at the model's trim code on commit 839aa44 (16 codes). Best
+      is the best of three trim codes around the model's in core runs of the 9 codes on commit 680ed0e. The last
+      column is the ``dac`` bench at the model's trim code on commit 680ed0e (``signoff sim signoff/bourdac.toml dac
+      --corner CORNER``, the whole DAC on the 16 codes).
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Corner, mode
+           - s before
+           - Step before
+           - s, best code
+           - Best code and step
+           - Model's code and bench_dnl
+         * - tt, fast
+           - 1.16
+           - 0.577
+           - 0.73
+           - 94: 0.305
+           - 95: 0.431
+         * - tt, slow
+           - 1.12
+           - 0.439
+           - 0.84
+           - 96: 0.284
+           - 96: 0.285
+         * - slow, fast
+           - 1.14
+           - 0.654
+           - 0.78
+           - 21: 0.391
+           - 21: 0.300
+         * - slow, slow
+           - 1.31
+           - 0.481
+           - 0.99
+           - 23: 0.365
+           - 23: 0.365
+         * - fast, fast
+           - 1.07
+           - 0.570
+           - 0.68
+           - 203: 0.357
+           - 204: 0.510
+         * - fast, slow
+           - 0.92
+           - 0.479
+           - 0.68
+           - 205: 0.238
+           - 206: 0.371
+
+      At the model's trim codes the ``bench_dnl`` row is met everywhere except at the fast corner in fast mode, 0.510
+      LSB at code 204, where code 203 gives 0.357 LSB. In fast mode the model's code lies one above the best at tt and
+      at the fast corner. Over the 16 codes the largest code error is 0.245 LSB (fast) and 0.252 LSB (slow) at tt,
+      0.289 and 0.286 LSB at the slow corner and 0.427 and 0.264 LSB at the fast corner, and the power at tt is 20.83
+      uW in fast mode and 2.74 uW in slow mode (``dac`` bench, same runs).
+
+   2. Replica capacitor stepped with the MSB, not built. An ideal 29 fF capacitor from RC to a source that steps by
+      -VREF/2 after a release that ends a 1 and by +VREF/2 after one that ends a 0, 0.3 of a period after the release,
+      took s at tt in fast mode from 0.71 to -0.12 LSB at trim code 95. It leaves the gain term, so the code errors at
+      trim 95 became +0.36 LSB at code 0 and -0.47 LSB at code 255 (scratch core run on commit 680ed0e). Its own step
+      is about ∓0.4 LSB after codes 255 and 0 (by hand), inside the half period over which the release rows read their
+      jumps, so those rows would have to end before its edge. It needs that change to the ``release`` bench, a latch
+      in the driver that keeps which leg was released, a delay of kit cells to its edge, and a replica of the leg's
+      junctions and overlaps to follow the corners. In slow mode most of the charge lies in the line's poly body,
+      which a replica of the leg does not follow.
+   3. Leg released at the end of every bit period, not built. With the fast leg floated for 10 ns at the start of
+      every bit period and the slow leg for 100 ns (ideal UP and DN, scratch core runs at tt on commit 680ed0e), s was
+      -0.06 to +0.07 LSB in fast mode at trim codes 70 to 80 and 0.004 LSB in slow mode at trim code 76. The driver
+      sees no edge between two equal bits, so the float needs a timing source at every bit boundary from the
+      sequencer. A delay of kit cells spreads by 1.5 to 2 times over the corners, and that spread enters the trim
+      span, which moves by about 20 codes for a float of 5% of the period. Every floated bit also costs two gate
+      edges of the leg.
+
 Layout
 ------
 
@@ -32,17 +145,21 @@ reach their nets from lanes beside each device and the gate from its upper pad. 
 one net share their lane, so the series nodes of the NOR stacks need no track.
 
 The devices on LEG_F are drawn instead as one generator device each, with the generator's fingers, so that
-neighbouring fingers share their drain: the pmos as 7 fingers of 5 um, the nmos as 2 fingers of 3.78 um and the
-dummy as one finger of 2.25 um. Every strip on LEG_F takes a via to one metal2 bar through the middle of the devices,
+neighbouring fingers share their drain: the pmos as 6 fingers of 4.4 um and the nmos as 2 fingers of 2.1 um, so
+that every drain strip lies between two fingers. Every strip on LEG_F takes a via to one metal2 bar through the middle of the devices,
 and the bar drops on metal3 straight to the line's end, east of every body tie. The source strips meet a second bar
 that ends in the lane on the far side. Metal1 covers only the half of each strip that meets its bar. The gate
 contacts of odd and even fingers lie at opposite ends at l=0.18, so both rows are joined by bars and a rail inside
-the guard ring. The compensation capacitor stands beside the leg pmos, flipped so that its bottom plate's metal4
-strip faces away from the leg. Its top plate reaches the bar on metal4 through a stack 2 um off the plate, and its
-bottom plate reaches the gpfc slot on metal3, so gpfc stays in the driver row, away from RC and the line.
+the guard ring. The compensation capacitor on the leg stands beside the leg pmos, flipped so that its bottom
+plate's metal4 strip faces away from the leg. Its top plate reaches the bar on metal4 through a stack 2 um off the
+plate, and its bottom plate reaches the gpfm slot on metal3. The second capacitor follows, with its top plate rising
+to the gpfm slot on metal4 and its bottom plate to the gpfc slot on metal3, 1.2 um apart so that their via stacks
+clear each other, and then the switch that empties gpfm. gpfc and gpfm therefore stay in the driver row, away from RC
+and the line.
 
-Every net of the slow leg runs on its own metal2 track under the row, and from there on metal3 to the line's end, so
-no switching track or stripe crosses a leg. The supplies (VSS, VDD, VREF and vmax) run the whole width above both rows
+The slow leg runs from the lanes of its two devices on its own metal2 track 3.5 um under the row's centre, 2.5 um
+above the nearest body track, and from there on metal3 to the line's end, so no switching track or stripe crosses a
+leg. The supplies (VSS, VDD, VREF and vmax) run the whole width above both rows
 and the body ties below them. The other nets of a row share slots above the supplies, each track only as long as
 its stripes, and the weakest gate-stage nodes take the lowest free slot. Two slots lie under the supplies and pass
 over the row. A net takes them only when each gate it drives has its pad below the slot. The clear input reaches the
@@ -54,38 +171,38 @@ the west end of the fast row.
 0.35 um and the model's weff, with ``sw_fox_poly_cap`` as the multiplier ``m`` because sign-off reads a capacitor's
 value only as a plain number.
 
-.. list-table:: Drawn core with the repaired driver (extracted)
+.. list-table:: Drawn core with the smaller legs (extracted, commit 680ed0e)
    :header-rows: 1
 
    * - Figure
      - Value
      - Run
-   * - DRC (KLayout deck and Magic's full rules), LVS
-     - clean
-     - ``signoff run signoff/core.toml --only drc,lvs,pex``
+   * - DRC (KLayout deck and Magic's full rules), LVS, planted layout fault
+     - clean, fault caught
+     - ``signoff run signoff/core.toml``
    * - Core bounding box
-     - 42,516 um²
+     - 38,937 um²
      - same
    * - Line capacitance to substrate on the slow path
      - 53.8 fF (12.7 fF in the model, 41.2 fF added), 14.5% over the 47 fF hand figure
      - ``pytest tests/test_extract.py`` on ``build/body/core.spice``
    * - Trim step between neighbouring codes
-     - 22.3 to 31.5 fF, every step positive
-     - ``build/extracted/core.spice``, MIM units at 2 fF/um² and 0.19 fF/um
+     - 20.0 to 23.0 fF
+     - AC at 10 kHz into RC held at 0.6 V, one trim bit at a time, tt, on ``build/body/core.spice``
    * - Wiring from RC to VSS
      - 312.8 fF
-     - same
+     - ``build/extracted/core.spice``
    * - Wiring from DN_F to UP_F
-     - 0.46 fF
+     - 0.68 fF
      - same
-   * - Wiring on LEG_F (3.71 fF to VREF, 4.63 fF to VSS)
-     - 10.8 fF
+   * - Wiring on LEG_F (2.73 fF to VREF, 3.58 fF to VSS, 1.25 fF to gate nets)
+     - 7.6 fF
      - same
    * - Coupling from the planted gate wire to RC
-     - 13.9 fF (none without the fault)
+     - 13.5 fF (none without the fault)
      - ``make extracted`` on a copy with ``tests/faults/gate_along_rc.patch``
 
-.. list-table:: Wiring capacitance of each switching net to the legs and RC (``Cw`` of ``build/extracted/core.spice``), fF
+.. list-table:: Wiring capacitance of each switching net to the legs and RC (``Cw`` of ``build/extracted/core.spice``, commit 680ed0e), fF
    :header-rows: 1
 
    * - Net
@@ -93,53 +210,45 @@ value only as a plain number.
      - LEG_S
      - RC
    * - gpf
-     - 0.904
+     - 0.720
+     - 0
+     - 0
+   * - gpfm
+     - 0.856
      - 0
      - 0
    * - gpfc
-     - 0.754
+     - 0
      - 0
      - 0
    * - gnf
-     - 0.316
-     - 0
-     - 0
-   * - gnfdum
-     - 0.197
+     - 0.229
      - 0
      - 0
    * - gps
      - 0
-     - 0.111
-     - 0
-   * - gpsdum
-     - 0
-     - 0.190
+     - 0.092
      - 0
    * - gns
      - 0
-     - 0.057
-     - 0
-   * - gnsdum
-     - 0
-     - 0.095
+     - 0.055
      - 0
    * - vmax
      - 0.004
-     - 0.002
+     - 0
      - 0
    * - CLR
-     - 0.009
-     - 0.054
-     - 0.572
+     - 0.008
+     - 0.016
+     - 0.539
    * - UP_F, DN_F, UP_S, DN_S
      - 0
      - 0
      - 0
 
 The coupling of a gate net to its leg lies within the leg devices, between the gate and the drain metal of each
-finger. The coupling of gpfc to LEG_F is the fringe of the compensation capacitor beyond the device, and it acts with
-the capacitor. CLR couples to RC mainly in the clear switch itself. It is static at every release, because the clear period
+finger. The coupling of gpfm to LEG_F is the fringe of the capacitor on the leg beyond the device, and it acts with
+that capacitor. CLR couples to RC mainly in the clear switch itself. It is static at every release, because the clear period
 ends 200 ns before a conversion starts.
 
 The 0.31 pF from RC to VSS is Magic's metal4 over metal3 inside the base capacitor, that is the top plate's metal4
@@ -150,7 +259,7 @@ switch's drain junction, which the device model carries. Because the wiring lies
 reduced, and the base was sized with it. With the fringe of the trim groups it also gives each trim unit about 8%
 more than the schematic.
 
-.. list-table:: Trim ends on the extraction, ``signoff sim signoff/bourdac.toml tau --corner slow --at trim=0 --at speed=0,1`` and ``--corner fast --at trim=255``
+.. list-table:: Trim ends on the extraction, ``signoff sim signoff/bourdac.toml tau --corner slow,fast --at trim=0,255 --at speed=0,1`` on commit 680ed0e
    :header-rows: 1
 
    * - Case
@@ -158,23 +267,23 @@ more than the schematic.
      - Needed
      - Margin
    * - slow corner, code 0, fast mode
-     - 269.7
+     - 270.6
      - 288.5
-     - 6.5% under
+     - 6.2% under
    * - slow corner, code 0, slow mode
-     - 2685.9
+     - 2701
      - 2885
-     - 6.9% under
+     - 6.4% under
    * - fast corner, code 255, fast mode
-     - 315.24
+     - 316.4
      - 288.5
-     - 9.3% over
+     - 9.7% over
    * - fast corner, code 255, slow mode
-     - 3141
+     - 3162
      - 2885
-     - 8.9% over
+     - 9.6% over
 
-.. list-table:: Release rows on the extraction, ``signoff sim signoff/bourdac.toml release --corner CORNER`` (LSB, timing in ns, leakage in pA)
+.. list-table:: Release rows on the extraction, ``signoff sim signoff/bourdac.toml release --corner tt,slow,fast`` on commit 680ed0e (LSB, timing in ns, leakage in pA)
    :header-rows: 1
 
    * - Figure
@@ -183,73 +292,82 @@ more than the schematic.
      - fast
      - Limit
    * - fast_jump_one_lsb
-     - 0.012
-     - 0.092
-     - 0.088
+     - 0.026
+     - 0.065
+     - 0.032
      - 0.1
    * - fast_jump_zero_lsb
-     - 0.006
-     - 0.003
-     - 0.009
+     - 0.041
+     - 0.035
+     - 0.047
      - 0.1
    * - fast_step_lsb
-     - 0.018
-     - 0.095
+     - 0.015
+     - 0.030
      - 0.079
      - 0.1
    * - slow_jump_one_lsb
-     - 0.001
-     - 0.013
-     - 0.015
+     - 0.033
+     - 0.035
+     - 0.035
      - 0.1
    * - slow_jump_zero_lsb
      - 0.006
      - 0.005
-     - 0.008
+     - 0.007
      - 0.1
    * - slow_step_lsb
-     - 0.007
-     - 0.007
-     - 0.023
+     - 0.039
+     - 0.041
+     - 0.042
      - 0.05
    * - fast_jump_127_lsb (no row)
-     - -0.311
-     - -0.263
-     - -0.304
+     - -0.099
+     - -0.029
+     - -0.129
      - 
    * - fast_jump_128_lsb (no row)
-     - 0.287
-     - 0.125
-     - 0.380
+     - 0.053
+     - -0.061
+     - 0.133
+     - 
+   * - slow_jump_127_lsb (no row)
+     - -0.547
+     - -0.599
+     - -0.467
+     - 
+   * - slow_jump_128_lsb (no row)
+     - 0.579
+     - 0.635
+     - 0.499
      - 
    * - fast_msb_one_ns
-     - 0.034
-     - 0.016
-     - 0.008
+     - 0.033
+     - 0.018
+     - 0.007
      - 0.1
    * - fast_msb_zero_ns
-     - 0.034
-     - 0.048
-     - 0.051
+     - 0.054
+     - 0.011
+     - 0.061
      - 0.1
    * - hold_leak_pa
-     - 13.0
-     - 12.1
-     - 47.9
+     - 9.7
+     - 8.7
+     - 27.8
      - 150 (fast)
 
-Over ten mismatch samples fast_step_lsb ranges from 0.017 to 0.022 LSB at tt, 0.095 to 0.098 LSB at the slow corner
-and 0.076 to 0.081 LSB at the fast corner (``release_fast_step_mismatch``, limit 0.1 LSB). Note that the samples'
-fast_msb_zero_ns, which has no mismatch row, reaches 0.145 ns at the slow corner (0.060 ns at tt, 0.063 ns at the
-fast corner). The jumps after codes 127 and 128 come from the leg's own capacitance. On the drawing with the pmos
-dummy they were -0.93 and +1.18 LSB at tt (extracted).
+Over ten mismatch samples at each corner fast_step_lsb ranges from 0.012 to 0.016 LSB at tt, 0.030 to 0.033 LSB at
+the slow corner and 0.077 to 0.080 LSB at the fast corner (``release_fast_step_mismatch``, limit 0.1 LSB). Note that
+the samples' release timing, which has no mismatch row, reaches 0.106 ns (fast_msb_one_ns) and 0.100 ns
+(fast_msb_zero_ns) at the slow corner, against 0.079 and 0.067 ns at tt. The jumps after codes 127 and 128 are read
+against V(rc) at the release instant, while the charging current still flows through the trim switch of bit 7, so
+they show only part of the leg's charge (see Core, Carries).
 
-The compensation is sized on the extraction, which adds 0.90 fF from gpf to LEG_F inside the leg pmos. The schematic
-alone therefore over-compensates. With the MIM at 2 x 2.3 um it gives a jump after code 255 of -0.115 LSB and a fast
-step of 0.110 LSB at the slow corner. The jump is -0.032 LSB at tt and +0.070 LSB at the fast corner. At tt the
-schematic gives 0.006 ns for fast_msb_one_ns and 0.053 ns for fast_msb_zero_ns (``release --schematic``). Every bench simulates the core from
-its extraction.
-
+The compensation is sized on the extraction, which adds 0.72 fF from gpf to LEG_F inside the leg pmos. The schematic
+alone therefore over-compensates, with a jump after code 255 of -0.064 LSB at tt against -0.026 LSB on the
+extraction. At tt the schematic gives 0.004 ns for fast_msb_one_ns and 0.053 ns for fast_msb_zero_ns
+(``release --schematic``). Every bench simulates the core from its extraction.
 
 Removing the body capacitance from ``cells/rcnet.spice`` moved tau_ns of the ``tau`` bench at tt from 307.11 ns to
 305.73 ns (``signoff sim signoff/bourdac.toml tau --corner tt``, schematic).
@@ -364,12 +482,13 @@ pair of cross-coupled pmos switches with a 0.8 pF MIM capacitor. The nmos gate i
 followed by two inverters on VREF. The pmos can therefore conduct only with UP high and DN and CLR low, the nmos only
 with DN high and UP low, and an unpowered VDD side leaves both off.
 
-The charge that a leg's gate edges leave on the leg at release is taken back by an edge that follows the release.
-For the nmos this is an nmos dummy with source and drain on the leg, driven through a minimum inverter from the nmos
-gate. For the fast pmos it is a 2 x 2.3 um MIM capacitor from the leg to a minimum inverter on VREF driven from the
-pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
+The charge that the fast pmos's gate edge leaves on the leg at release is taken back by an edge that follows the
+release. Two 2 x 2.8 um MIM capacitors in series run from the leg to a minimum inverter on ``vmax`` driven from the
+pmos gate, and a minimum nmos on CLR empties their common node in every clear period. The nmos's own release charge
+and that of the slow leg are left uncompensated, because a dummy's channel and junction on the leg cost more at the
+carries than they save at the release (see Core, Carries). The cell holds 60 devices.
 
-.. list-table:: Leg devices and their on-resistance, ``release`` bench at tt (schematic)
+.. list-table:: Leg devices and their on-resistance, ``signoff sim signoff/bourdac.toml release --schematic --corner tt`` on commit 680ed0e (schematic)
    :header-rows: 1
 
    * - Leg
@@ -379,17 +498,17 @@ pmos gate. The slow leg has a dummy of each type. The cell holds 67 devices.
      - Pull-up
      - Pull-down
    * - fast
-     - 35/0.18, 7 fingers
-     - 7.56/0.18, 18 fingers
-     - MIM 2 x 2.3 um, nmos dummy 2.25/0.18
-     - 265 ohm
-     - 262 ohm
+     - 26.4/0.18, 6 fingers
+     - 4.2/0.18, 2 fingers
+     - two MIMs of 2 x 2.8 um in series
+     - 352 ohm
+     - 392 ohm
    * - slow
-     - 3.9/0.18
-     - 0.84/0.18, 2 fingers
-     - pmos dummy 2/0.18, nmos dummy 0.42/0.18
-     - 2.38 kohm
-     - 2.36 kohm
+     - 2.6/0.18
+     - 0.5/0.18
+     - none
+     - 3.57 kohm
+     - 3.77 kohm
 
 Release charge of the first cut
    At the end of the MSB period the 1.8 V rise of the 32 um pmos gate coupled into the leg, which then had no path
