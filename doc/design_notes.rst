@@ -108,7 +108,10 @@ Carries
       LSB at code 204, where code 203 gives 0.357 LSB. In fast mode the model's code lies one above the best at tt and
       at the fast corner. Over the 16 codes the largest code error is 0.245 LSB (fast) and 0.252 LSB (slow) at tt,
       0.289 and 0.286 LSB at the slow corner and 0.427 and 0.264 LSB at the fast corner, and the power at tt is 20.83
-      uW in fast mode and 2.74 uW in slow mode (``dac`` bench, same runs).
+      uW in fast mode and 2.74 uW in slow mode (``dac`` bench, same runs). On the same commit the model's agreement
+      with the core is 0.258 LSB in fast mode at the slow corner (code 191), over the 0.25 LSB of ``model_agreement``,
+      against 0.186 LSB on commit 839aa44 (``signoff sim signoff/bourdac.toml model --corner slow``). The model still
+      takes the leg's charge as line capacitance (26.0 fF at the slow corner against 66.5 fF before).
 
    2. Replica capacitor stepped with the MSB, not built. An ideal 29 fF capacitor from RC to a source that steps by
       -VREF/2 after a release that ends a 1 and by +VREF/2 after one that ends a 0, 0.3 of a period after the release,
