@@ -10,7 +10,7 @@ xpf LEG_F gpf VREF VREF sky130_fd_pr__pfet_01v8 w=26.4 l=0.18 nf=6 ad=3.828 as=5
 xnf LEG_F gnf VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.18 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ matched to the pmos between the slow and fast corners; l=0.18 for hold leakage
 
 * fast leg release compensation, switched after the leg is off
-xcpf LEG_F gpfm sky130_fd_pr__cap_mim_m3_1 w=2 l=2.8 $ in series with xcpfa, so the leg carries about half the smallest mim
+xcpf LEG_F gpfm sky130_fd_pr__cap_mim_m3_1 w=2 l=2.8 $ in series with xcpfa and stepped from vmax, so the leg carries less capacitance than one mim on vref for the same charge; l set on the extracted release bench
 xcpfa gpfm gpfc sky130_fd_pr__cap_mim_m3_1 w=2 l=2.8
 xnfm gpfm CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the series node in every clear period
 
@@ -30,7 +30,7 @@ xpfu5 ponfs ponfb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xnfu6 gpf ponfs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ last stage on vmax, so a 0 from an unpowered vdd side leaves the leg off
 xpfu6 gpf ponfs vmax vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sharp release edge, so the leg stops within 0.1 ns of its data edge
 xnfu7 gpfc gpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the compensation edge trails the release
-xpfu7 gpfc gpf vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpfu7 gpfc gpf vmax vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on vmax, so the compensation step follows vdd over the corners as the pmos gate swing does
 
 * fast nmos gate
 xnfd0 dnfb DN_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
