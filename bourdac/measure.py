@@ -1,4 +1,4 @@
-"""Code error of the held RC node, read from ngspice waveforms."""
+"""Code error, steps and frame energies of the core, read from ngspice waveforms."""
 
 import math
 from pathlib import Path
@@ -93,6 +93,21 @@ def worst(errors, codes):
     return abs(errors[index]), codes[index]
 
 
+def largest(values, codes):
+    """(largest value, its code)."""
+    if not len(values) or len(values) != len(codes):
+        raise MeasurementError(f"{len(values)} values for {len(codes)} codes")
+    index = max(range(len(values)), key=lambda at: values[at])
+    return values[index], codes[index]
+
+
+def spread(held, vref):
+    """Largest minus smallest of one code's held values, in LSB."""
+    if len(held) < 2 or not all(math.isfinite(value) for value in held):
+        raise MeasurementError(f"a spread needs two finite held values or more: {held}")
+    return (max(held) - min(held)) / (vref / 2 ** BITS)
+
+
 def adjacent_steps(errors, codes):
     """DNL between neighbouring codes of the list, in LSB, with the upper code of each pair."""
     steps, uppers = [], []
@@ -122,3 +137,20 @@ def drift(time, wave, start, window, vref):
     """Change of the wave over the window after start, in LSB, with its sign."""
     lsb = vref / 2 ** BITS
     return (value_at(time, wave, start + window) - value_at(time, wave, start)) / lsb
+
+
+def integral(time, wave, begin, end):
+    if begin < time[0] or end > time[-1]:
+        raise MeasurementError(f"no samples from {begin:.6g} to {end:.6g} s")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    return float(np.trapezoid(np.interp(points, time, wave), points))
+
+
+def frame_energies(time, current, supply, begins, length):
+    """Energy that a supply delivers in each frame, in joules, from the current through its source.
+
+    ngspice gives a source's current into its positive terminal, so a delivering supply reads negative.
+    """
+    return [-supply * integral(time, current, begin, begin + length) for begin in begins]
+

@@ -4,6 +4,7 @@ python3 -m bourdac.plots DAC_FOLDER MODEL_FOLDER OUT_FOLDER
 """
 
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -17,6 +18,9 @@ from bourdac import measure  # noqa: E402
 from bourdac.frames import CODES, WAVES  # noqa: E402
 
 NAMES = ["rc", "clr", "busy", "vout", "vdd", "vref", "ctrl"]
+MODES = ("fast", "slow")
+COLUMNS = ["mode", "trim", "code", "core_held_v", "model_held_v", "core_dnl_lsb", "model_dnl_lsb", "core_inl_lsb",
+           "model_inl_lsb", "vdd_energy_pj", "vref_energy_pj", "power_uw"]
 
 
 def figures(folder):
@@ -93,6 +97,73 @@ def linearity(folder, out):
     plt.close(fig)
 
 
+def read_codes(path):
+    """The dac bench's table of the 256 codes as {mode: {column: list}}, every column but the mode as numbers."""
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no table of the 256 codes")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != COLUMNS:
+            raise measure.MeasurementError(f"{path}: columns {reader.fieldnames}, expected {COLUMNS}")
+        rows = list(reader)
+    table = {}
+    for mode in MODES:
+        picked = [row for row in rows if row["mode"] == mode]
+        try:
+            columns = {name: [float(row[name]) for row in picked] for name in COLUMNS[1:]}
+        except (TypeError, ValueError) as error:
+            raise measure.MeasurementError(f"{path}: {mode} mode holds a value that is not a number ({error})") from None
+        if columns["code"] != list(range(256)) or not all(map(math.isfinite, sum(columns.values(), []))):
+            raise measure.MeasurementError(f"{path}: {mode} mode does not hold codes 0 to 255 in order with finite values")
+        table[mode] = columns
+    if len(rows) != 256 * len(MODES):
+        raise measure.MeasurementError(f"{path}: {len(rows)} rows, expected {256 * len(MODES)}")
+    return table
+
+
+def core_linearity(folder, out):
+    """DNL and INL over the 256 codes on transistors, with the model's at the same trim codes."""
+    table = read_codes(folder / "core_codes.csv")
+    fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100, sharex=True)
+    for mode, color in zip(MODES, ("C0", "C1")):
+        codes, trim = table[mode]["code"], int(table[mode]["trim"][0])
+        for source, style in (("core", "-"), ("model", ":")):
+            label = f"{mode}, trim {trim}, {'transistors' if source == 'core' else 'model'}"
+            axes[0].step(codes[1:], table[mode][f"{source}_dnl_lsb"][1:], where="mid", color=color, linestyle=style,
+                         linewidth=0.8, label=label)
+            axes[1].plot(codes, table[mode][f"{source}_inl_lsb"], color=color, linestyle=style, linewidth=0.8, label=label)
+    for axis, name in zip(axes, ("DNL (LSB)", "INL (LSB)")):
+        axis.axhline(0.5, color="grey", linewidth=0.6)
+        axis.axhline(-0.5, color="grey", linewidth=0.6)
+        axis.set_ylabel(name)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[0].set_title(f"256 codes back to back, corner {folder.name} (extracted core and model)")
+    axes[1].set_xlabel("code")
+    fig.tight_layout()
+    fig.savefig(out / "linearity_core.png")
+    plt.close(fig)
+
+
+def power(folder, out):
+    """Power of each code converted after the code below it, from VDD and VREF, the sequencer's mean included."""
+    table = read_codes(folder / "core_codes.csv")
+    fig, axes = plt.subplots(2, 1, figsize=(7, 4), dpi=100, sharex=True)
+    for axis, mode in zip(axes, MODES):
+        codes = table[mode]["code"]
+        values = table[mode]["power_uw"]
+        axis.plot(codes, values, linewidth=0.8, label=f"{mode} mode, trim {int(table[mode]['trim'][0])}")
+        axis.axhline(sum(values) / len(values), color="grey", linewidth=0.8, linestyle="--", label="mean over the codes")
+        axis.set_ylabel("power (uW)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7, loc="upper left")
+    axes[0].set_title(f"power against code, VDD and VREF, corner {folder.name} (extracted core)")
+    axes[1].set_xlabel("code")
+    fig.tight_layout()
+    fig.savefig(out / "power_codes.png")
+    plt.close(fig)
+
+
 def errors(folder, out):
     found = figures(folder)
     fig, axis = plt.subplots(figsize=(7, 3), dpi=100)
@@ -123,6 +194,8 @@ def main(argv):
     conversion(folder, out)
     frame(folder, out)
     errors(folder, out)
+    core_linearity(folder, out)
+    power(folder, out)
     linearity(model, out)
     return 0
 

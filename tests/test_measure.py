@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from bourdac.measure import (MeasurementError, adjacent_steps, code_errors, drift, held_values, read_wrdata,
-                             rising_edges, settled_at, worst)
+from bourdac.measure import (MeasurementError, adjacent_steps, code_errors, drift, frame_energies,
+                             held_values, largest, read_wrdata, rising_edges, settled_at, spread, worst)
 
 VREF = 1.2
 LSB = VREF / 256
@@ -210,4 +210,35 @@ def test_adjacent_steps_on_a_halved_tau():
     expected = ideal_errors(codes, tau=TAU / 2)
     assert steps == pytest.approx([expected[1] - expected[0]], abs=1e-6)
 
+
+
+
+def test_largest_in_both_orders():
+    assert largest([2.0, 3.5, -4.0], [10, 171, 12]) == (3.5, 171)
+    assert largest([-4.0, 3.5, 2.0], [12, 171, 10]) == (3.5, 171)
+    with pytest.raises(MeasurementError):
+        largest([], [])
+    with pytest.raises(MeasurementError):
+        largest([1.0, 2.0], [1])
+
+
+def test_spread_of_one_code_after_three_others():
+    held = [128 * LSB, 128.03 * LSB, 127.98 * LSB]
+    assert spread(held, VREF) == pytest.approx(0.05)
+    assert spread(held[::-1], VREF) == pytest.approx(0.05)
+    with pytest.raises(MeasurementError):
+        spread([0.6], VREF)
+    with pytest.raises(MeasurementError):
+        spread([0.6, float("nan")], VREF)
+
+
+def test_frame_energies_of_a_known_current():
+    # 1 mA drawn from a 1.8 V supply for the first frame, a ramp from 0 to 2 mA over the second
+    time = np.linspace(0, 2e-6, 2001)
+    current = np.where(time <= 1e-6, -1e-3, -2e-3 * (time - 1e-6) / 1e-6)
+    energies = frame_energies(time, current, 1.8, [0.0, 1e-6], 1e-6)
+    assert energies == pytest.approx([1.8e-9, 1.8e-9], rel=1e-3)
+    assert frame_energies(time, -current, 1.8, [0.0], 0.5e-6) == pytest.approx([-0.9e-9])
+    with pytest.raises(MeasurementError, match="no samples"):
+        frame_energies(time, current, 1.8, [1.5e-6], 1e-6)
 
