@@ -16,6 +16,7 @@ from model import blocks, relaxation
 # ngspice runs at once, block runs included; every corner of a sign-off runs its own pool beside the others
 WORKERS = 3
 SWEEP_RUNS = 4
+LEAD = 3
 ALL_CODES = 2 ** measure.BITS
 CARRIES = (64, 128, 192)
 HISTORY_CODE = 128
@@ -31,13 +32,15 @@ TOP_PORTS = ("VDD VSS VREF CLK RST_N START CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 C
 def sweep_plan(runs=SWEEP_RUNS):
     """Code lists of the core runs that convert all 256 codes in order.
 
-    Each run opens with a frame of the code before its first, which is discarded, so that no code is taken from a
-    run's operating point. The last run goes on with code 128 after 255 and after 0.
+    Each run opens with LEAD frames of the codes before its first, which are discarded. After a single opening frame
+    the first code of a run sat up to 0.035 LSB off its neighbours' trend at the slow corner in fast mode, and about
+    half as far one frame later. The last run goes on with code 128 after 255 and after 0.
     """
     if runs < 1 or ALL_CODES % runs:
         raise ValueError(f"{ALL_CODES} codes do not split into {runs} runs")
     size = ALL_CODES // runs
-    plan = [[(first - 1) % ALL_CODES, *range(first, first + size)] for first in range(0, ALL_CODES, size)]
+    plan = [[(first - lead) % ALL_CODES for lead in range(LEAD, 0, -1)] + list(range(first, first + size))
+            for first in range(0, ALL_CODES, size)]
     plan[-1] += HISTORY_TAIL
     return plan
 
@@ -45,13 +48,13 @@ def sweep_plan(runs=SWEEP_RUNS):
 def by_code(plan, values):
     """Per-frame values of a plan's runs as one value per code in code order, and code 128's after each code before it.
 
-    A code's value is its first frame after the opening one, the frame that follows the code below it.
+    A code's value is its first frame after the opening ones, the frame that follows the code below it.
     """
     if [len(run) for run in values] != [len(codes) for codes in plan]:
         raise measure.MeasurementError(f"{[len(run) for run in values]} frames for runs of {[len(codes) for codes in plan]} codes")
     sweep, history = {}, {}
     for codes, run in zip(plan, values):
-        for previous, code, value in zip(codes, codes[1:], run[1:]):
+        for previous, code, value in zip(codes[LEAD - 1:], codes[LEAD:], run[LEAD:]):
             if not math.isfinite(value):
                 raise measure.MeasurementError(f"code {code} after {previous} has no finite value")
             sweep.setdefault(code, float(value))
@@ -84,7 +87,7 @@ def sweep_run(setting, mode, index, codes):
     period, start = PERIOD[mode], 2 * PERIOD[mode]
     trim = setting.trims[mode]
     name = f"sweep_{mode}_{index}"
-    title = f"bourdac core, {mode} mode, trim {trim}, codes {codes[1]} to {codes[-1]} after {codes[0]}"
+    title = f"bourdac core, {mode} mode, trim {trim}, codes {codes[LEAD]} to {codes[-1]} after {codes[:LEAD]}"
     # the run goes on for a period after the last frame, so that the last frame's energy has samples to its end
     lines = core_deck(setting, title, core_frames(codes, mode, trim, start), start + (10 * len(codes) + 1) * period,
                       period, SWEEP_WAVES)

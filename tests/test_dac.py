@@ -29,12 +29,12 @@ def frames_of(plan, value):
 
 # runs over the 256 codes
 
-def test_every_run_opens_with_the_code_before_its_first():
+def test_every_run_opens_with_the_codes_before_its_first():
     plan = sweep_plan(4)
-    assert [codes[:2] for codes in plan] == [[255, 0], [63, 64], [127, 128], [191, 192]]
-    assert [len(codes) for codes in plan] == [65, 65, 65, 68]
+    assert [codes[:4] for codes in plan] == [[253, 254, 255, 0], [61, 62, 63, 64], [125, 126, 127, 128], [189, 190, 191, 192]]
+    assert [len(codes) for codes in plan] == [67, 67, 67, 70]
     assert plan[-1][-4:] == [255, 128, 0, 128]
-    assert sweep_plan(1)[0][:3] == [255, 0, 1]
+    assert sweep_plan(1)[0][:5] == [253, 254, 255, 0, 1]
     with pytest.raises(ValueError):
         sweep_plan(3)
 
@@ -47,6 +47,10 @@ def test_codes_are_taken_after_the_code_below_them():
     assert held[128] == pytest.approx(128.127)
     assert held[192] == pytest.approx(192.191)
     assert history == pytest.approx({127: 128.127, 255: 128.255, 0: 128.0})
+    opened = frames_of(plan, lambda previous, code: code + (previous or 0) / 1000)
+    for run in opened:
+        run[:3] = [float("nan")] * 3
+    assert by_code(plan, opened) == (held, history)
     single = sweep_plan(1)
     assert by_code(single, frames_of(single, lambda previous, code: code + (previous or 0) / 1000)) == (held, history)
 
