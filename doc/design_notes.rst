@@ -753,6 +753,165 @@ Steps between neighbouring bench codes on the extraction
 
    The row stays listed in ``signoff/pending`` with its best figure.
 
+DNL over all 256 codes on the extraction
+   The ``dac`` bench converts all 256 codes in order on the core, loaded by its buffer and bias, in both modes at the
+   model's trim. Each mode takes four runs of 64 codes. Every run opens with three discarded frames of the codes
+   before its first, so each code follows the code below it, and the last run converts code 128 again after 255 and
+   after 0. DNL and INL are taken against the end-point line with the model's own functions. The project's
+   ``core_dnl`` row (the specification's 0.5 LSB, here on transistors) is missed in fast mode at every corner, each
+   time at 191 to 192. Slow mode meets it with 0.02 to 0.06 LSB to spare. The figures come from ``signoff sim
+   signoff/bourdac.toml dac --corner CORNER -j 1`` on commit ba499a9 (extracted core, buffer and bias from their
+   schematics), and the model's figures are its conversion of the same frames at the same trim.
+
+   .. list-table:: Linearity over 256 codes, extracted core against the model, LSB
+      :header-rows: 1
+
+      * - Corner, mode
+        - Trim
+        - Largest \|DNL\| (code)
+        - DNL at 64, 128, 192
+        - Model's DNL at 64, 128, 192
+        - Model's largest \|DNL\|
+        - Largest \|INL\| (code)
+        - Code 128 spread
+      * - tt, fast
+        - 97
+        - 0.579 (192)
+        - −0.514, +0.067, −0.579
+        - −0.289, +0.137, −0.287
+        - 0.289
+        - 0.427 (96)
+        - 0.0008
+      * - tt, slow
+        - 98
+        - 0.439 (192)
+        - −0.423, +0.259, −0.439
+        - −0.318, +0.315, −0.316
+        - 0.318
+        - 0.362 (96)
+        - 0.0001
+      * - slow, fast
+        - 24
+        - 0.656 (192)
+        - −0.538, −0.033, −0.656
+        - −0.369, −0.128, −0.365
+        - 0.369
+        - 0.452 (96)
+        - 0.0079
+      * - slow, slow
+        - 25
+        - 0.482 (192)
+        - −0.462, +0.370, −0.482
+        - −0.359, +0.409, −0.356
+        - 0.409
+        - 0.491 (96)
+        - 0.0011
+      * - fast, fast
+        - 207
+        - 0.569 (192)
+        - −0.530, −0.029, −0.569
+        - −0.252, +0.209, −0.251
+        - 0.252
+        - 0.307 (192)
+        - 0.0023
+      * - fast, slow
+        - 208
+        - 0.479 (192)
+        - −0.467, −0.023, −0.479
+        - −0.355, +0.058, −0.355
+        - 0.355
+        - 0.254 (191)
+        - 0.0004
+
+   The cause is the one recorded above for ``bench_dnl``. The charge held on the driven leg reaches C only at the
+   release after the MSB, and the trim spreads its step over the major carries, so the steps at 63/64 and 191/192
+   fall to −0.51 to −0.66 LSB in fast mode. The model carries that charge as line capacitance that trades with C at
+   every bit, and its steps there are a half to two thirds of the transistors'. The project's ``model_steps`` row
+   (0.1 LSB) is therefore missed, with largest gaps of 0.29 to 0.32 LSB in fast mode and 0.12 to 0.13 LSB in slow
+   mode. The fix is
+   less capacitance on LEG_F in the drawing and the leg as a node of its own in the model. Neither is made yet, and
+   both rows stay open. The stretch row ``core_inl`` is met, with 0.491 LSB at the slow corner in slow mode.
+
+   The first version opened each run with a single frame. The first code of a run then sat up to 0.035 LSB off its
+   neighbours' trend at the slow corner in fast mode, code 128 after 127 differed from code 128 after 0 and after
+   255 by 0.027 LSB, and the largest DNL read 0.610 LSB where three opening frames give 0.656 LSB (``signoff sim
+   signoff/bourdac.toml dac --corner slow -j 1`` on commit 2be2431). With three frames the spread of code 128 is
+   0.008 LSB or less at every corner (``code128_history``, 0.05 LSB).
+
+   At the 16 bench codes the core runs and the whole DAC differ by up to 0.028 LSB in fast mode at tt and at the fast
+   corner, 0.057 LSB in fast mode at the slow corner and 0.005 LSB in slow mode. The whole DAC converts those codes after other codes, and
+   its inputs come from the sequencer rather than from kit buffer cells.
+
+Power over every code
+   The power rows take VDD and VREF over all 256 codes. The energy of each frame is integrated from the same core
+   runs as the linearity: the driver's predrivers, the buffer and the bias on VDD, and VREF through its source. The
+   sequencer's share is its mean power in the whole-DAC run of the 16 codes, from the probe on its own VDD pin. That
+   share also holds the gate charge of the core's inputs, which the sequencer drives. Each code's total is taken in
+   the 256-code order, after the code below it.
+
+   .. list-table:: Power at tt, µW (``signoff sim signoff/bourdac.toml dac --corner tt -j 1``, commit ba499a9)
+      :header-rows: 1
+
+      * - Part
+        - Fast mode
+        - Slow mode
+      * - Total, mean over 256 codes (``fast_power_uw``, ``slow_power_uw``)
+        - 21.35
+        - 2.78
+      * - VDD of the core, buffer and bias, mean over 256 codes
+        - 10.62
+        - 1.71
+      * - Sequencer, 16 codes of the whole DAC
+        - 2.41
+        - 0.24
+      * - VREF, mean over 256 codes
+        - 8.32
+        - 0.83
+      * - Worst code's total (code)
+        - 25.08 (171)
+        - 3.12 (171)
+
+   In fast mode the core runs draw 0.24 to 0.57 µW less from VDD at the 16 bench codes than the core, buffer and bias
+   of the whole DAC (9.93 against 10.29 µW at tt, 7.29 against 7.54 µW at the slow corner and 14.51 against 15.09 µW
+   at the fast corner), so the fast-mode total may read about that much low. Slow mode agrees within 0.01 µW. The difference follows the source of the core's inputs,
+   which is the stimulus's buffer cells here and the sequencer in the whole DAC. At the fast corner the totals are
+   27.83 and 4.06 µW, against limits that the specification sets at tt only.
+
+CI time of the 256-code runs
+   The 256-code runs now go at every corner, so the ``dac`` bench takes about 48 minutes of CPU at each of them. One
+   core run of 64 codes took 170 s of CPU in fast mode and 166 s in slow mode at tt on one thread (the run's deck
+   started alone under ``/usr/bin/time``, commit 2be2431, one opening frame). The two whole-DAC runs are the longest,
+   about 15 minutes (slow mode) and 12 minutes (fast mode) each at tt, so with three workers the eight core runs fit
+   beside them and the bench ends about two minutes after the slow whole-DAC run.
+
+   .. list-table:: The ``dac`` bench with ``WORKERS = 3`` (``signoff sim signoff/bourdac.toml dac --corner CORNER -j 1``)
+      :header-rows: 1
+
+      * - Run
+        - CPU
+        - Wall
+      * - tt, commit 839aa44 with ``WORKERS = 3`` set for the run (256 codes for VREF only, at tt only)
+        - 45.1 min
+        - 15.8 min
+      * - tt, commit ba499a9
+        - 48.3 min
+        - 17.0 min
+      * - slow, commit ba499a9
+        - 48.5 min
+        - 17.1 min
+      * - fast, commit ba499a9
+        - 45.3 min
+        - 15.8 min
+
+   Before, the slow and fast corners ran the block simulations and the two whole-DAC runs only. ngspice's
+   ``rusage time`` prints elapsed time, not CPU, so the CPU comes from ``/usr/bin/time`` and from the bench's own
+   ``cpu_s`` (the children's CPU).
+
+   A longer maximum time step was tried on one fast-mode core run of 64 codes at tt (the 64-code VREF deck of commit
+   839aa44 with V(rc), the clear and VDD saved, one thread). A twentieth of a period in place of a fortieth cut its
+   CPU from 169 to 145 s and moved the held values by up to 0.006 LSB and the steps by 0.003 LSB. A tenth of a period
+   took 123 s and moved them by 0.019 and 0.010 LSB. The fortieth is kept.
+
 Model
 -----
 
