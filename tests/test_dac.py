@@ -1,26 +1,21 @@
-import math
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from benches import dac
 from benches.dac import by_code, linearity, sweep_figures, sweep_plan, write_codes
 from bourdac.measure import MeasurementError
 from bourdac.plots import read_codes
-from model import relaxation
 
 VREF = 1.2
 LSB = VREF / 256
-PERIOD = 200e-9
-C = 9e-12
 
 
-def ideal_core():
-    """A core whose fast path has T/tau = ln2 at trim code 0, with a lumped line and an even driver."""
-    resistance = PERIOD / math.log(2) / C
-    fast = relaxation.Path(1, 0.99 * resistance, 0.0, 0.01 * resistance, 0.01 * resistance)
-    slow = relaxation.Path(10, 9.9 * resistance, 0.0, 0.1 * resistance, 0.1 * resistance)
-    return relaxation.Core(fast, slow, C, (1e-15,) * 8, VREF).check()
+@pytest.fixture
+def ideal_model(monkeypatch):
+    """The model's conversion replaced by an ideal one, every code held at code * LSB whatever came before."""
+    monkeypatch.setattr(dac.relaxation, "sequence", lambda core, mode, trim, codes: np.asarray(codes) * LSB)
 
 
 def frames_of(plan, value):
@@ -120,21 +115,19 @@ def test_linearity_refuses_short_garbled_or_falling_curves():
 # figures of one mode
 
 def sweep_case(offset):
-    """Runs of the ideal core converted by the model, with the held values from code 128 up raised by offset."""
-    core = ideal_core()
+    """Runs of ideal held values, raised by offset from code 128 up, with no model core behind them."""
     plan = sweep_plan(4)
     runs = []
     for codes in plan:
-        held = list(relaxation.sequence(core, "fast", 0, codes))
-        held = [value + (offset * LSB if code >= 128 else 0.0) for code, value in zip(codes, held)]
+        held = [(code + (offset if code >= 128 else 0.0)) * LSB for code in codes]
         vdd = [1e-12] * len(codes)
         vref = [(2 - ((code - 171) / 171) ** 2) * 1e-12 for code in codes]
         runs.append((held, vdd, vref))
     setting = SimpleNamespace(trims={"fast": 0}, vref=VREF)
-    return setting, core, plan, runs
+    return setting, None, plan, runs
 
 
-def test_sweep_figures_of_a_known_case():
+def test_sweep_figures_of_a_known_case(ideal_model):
     setting, core, plan, runs = sweep_case(0.2)
     figures, rows = sweep_figures(setting, core, "fast", plan, runs, 2.0)
     assert figures["fast_model_dnl_lsb"] < 1e-6
@@ -152,7 +145,7 @@ def test_sweep_figures_of_a_known_case():
     assert [row["code"] for row in rows] == list(range(256))
 
 
-def test_sweep_figures_see_a_history_on_code_128():
+def test_sweep_figures_see_a_history_on_code_128(ideal_model):
     setting, core, plan, runs = sweep_case(0.0)
     last = runs[-1]
     held = list(last[0])
@@ -164,7 +157,7 @@ def test_sweep_figures_see_a_history_on_code_128():
     assert figures["fast_code128_after255_lsb"] - figures["fast_code128_after127_lsb"] == pytest.approx(0.04, abs=1e-6)
 
 
-def test_table_round_trip_and_garbled_table(tmp_path):
+def test_table_round_trip_and_garbled_table(tmp_path, ideal_model):
     rows = []
     for mode in ("fast", "slow"):
         setting, core, plan, runs = sweep_case(0.1)
