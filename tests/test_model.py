@@ -383,7 +383,7 @@ def ideal_path_waves(tau, period, step=1e-10):
     starts, stop = blocks.instants()
     time = np.arange(0, stop * period, step)
     rc, leg = np.zeros(len(time)), np.zeros(len(time))
-    level, value = None, 0.0
+    value = 0.0
     for (action, _), begin in zip(blocks.SCHEDULE, starts):
         inside = (time >= begin * period) & (time < (begin + _) * period)
         start = begin * period
