@@ -16,8 +16,8 @@ from model import blocks, relaxation
 WORKERS = 3
 FAR = {8: 255, 255: 8}
 HOLD = 100e-6
-# the drift after a plain conversion is held at the fast corner, where leakage is largest; elsewhere it settles only
-DRIFT_CORNER = "fast"
+# the drift after a plain conversion is held only at the hot end of the range, where leakage is largest
+HOT = 70
 SETTLE_ROOM = {"fast": 15e-6, "slow": 120e-6}
 BAND_LSB = 0.1
 CHANGE = {"before": ("slow", 255, 224), "after": ("fast", 8, 222)}
@@ -123,7 +123,7 @@ def main():
     trims = {mode: relaxation.pick_trim(core, mode) for mode in PERIOD}
     figures = {f"{mode}_trim": trim for mode, trim in trims.items()}
     with ThreadPoolExecutor(WORKERS) as pool:
-        held = {mode: mode == "fast" and setting.corner == DRIFT_CORNER for mode in PERIOD}
+        held = {mode: mode == "fast" and setting.temp >= HOT for mode in PERIOD}
         runs = {mode: pool.submit(conversion, setting, trims, mode, code, held[mode]) for mode in PERIOD}
         change = pool.submit(mode_change, setting) if code == CHANGE["after"][1] else None
         for mode, future in runs.items():
