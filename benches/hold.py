@@ -1,6 +1,8 @@
 """The hold bench: VOUT settling from the far code in both modes, drift over 100 us of hold, and a mode change.
 
-Every conversion runs through the gate-level sequencer at the model's trim codes.
+Every conversion runs at the model's trim codes. At 70 C, where leakage is largest and the drift is judged, the
+gate-level sequencer drives the core; elsewhere frame sources drive it as the sequencer does, which costs a fifth of
+the CPU time.
 """
 
 import os
@@ -10,13 +12,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches.dac import Plan, top_body
 from bourdac import measure, spice
-from bourdac.frames import LOAD, PERIOD
+from bourdac.frames import LOAD, PERIOD, core_deck, frame_signals, transient
 from model import blocks, relaxation
 
 WORKERS = 3
 FAR = {8: 255, 255: 8}
 HOLD = 100e-6
-# the drift after a plain conversion is held only at the hot end of the range, where leakage is largest
+# the sequencer drives the core, and the drift after a plain conversion is held, at the hot end of the range
 HOT = 70
 SETTLE_ROOM = {"fast": 15e-6, "slow": 120e-6}
 BAND_LSB = 0.1
@@ -64,17 +66,25 @@ def reset(trims, mode):
     return plan
 
 
-def simulate(setting, name, title, plan, mode, end, stop):
-    """The macro converting the plan's frames, the clock stopped CLOCK_AFTER periods after the last; waveforms and BUSY's fall."""
-    lines = setting.head(f"* {title}") + top_body(setting) + spice.supplies(setting, LOAD)
-    for signal in plan.signals.values():
-        lines += signal.lines(setting.vdd)
+def simulate(setting, name, title, plan, mode, end, stop, sequenced):
+    """The plan's frames converted, by the macro through its sequencer or by the core from frame sources: waveforms and the frame's end.
+
+    Through the sequencer the clock stops CLOCK_AFTER periods after the last frame, and the end is BUSY's fall.
+    """
     period = PERIOD[mode]
-    lines += [".save " + " ".join(WAVES), f".tran {period / 200:.6g} {stop:.9g} 0 {period * LONGEST_STEP:.6g}"]
-    lines += [".control", "run", f"wrdata {name}.txt " + " ".join(WAVES), ".endc"]
+    if sequenced:
+        lines = setting.head(f"* {title}") + top_body(setting) + spice.supplies(setting, LOAD)
+        for signal in plan.signals.values():
+            lines += signal.lines(setting.vdd)
+        lines += [".save " + " ".join(WAVES), transient(period, stop, LONGEST_STEP)]
+        saved = WAVES
+    else:
+        saved = WAVES[:2]
+        lines = core_deck(setting, title, frame_signals(plan.frames, plan.trims), stop, period, saved, LONGEST_STEP)
+    lines += [".control", "run", f"wrdata {name}.txt " + " ".join(saved), ".endc"]
     spice.run(setting.folder, name, lines)
-    waves = measure.read_wrdata(setting.folder / f"{name}.txt", ["vout", "rc", "busy"])
-    return waves, frame_end(waves, setting.vdd / 2, end, PERIOD[mode])
+    waves = measure.read_wrdata(setting.folder / f"{name}.txt", ["vout", "rc", "busy"][:len(saved)])
+    return waves, frame_end(waves, setting.vdd / 2, end, period) if sequenced else end
 
 
 def conversion_plan(trims, mode, code, hold):
@@ -98,17 +108,17 @@ def change_plan():
     return plan, end, end + SETTLE_ROOM[mode] + HOLD
 
 
-def conversion(setting, trims, mode, code, hold):
-    plan, end, stop = conversion_plan(trims, mode, code, hold)
+def conversion(setting, trims, mode, code, hot):
+    plan, end, stop = conversion_plan(trims, mode, code, hot and mode == "fast")
     title = f"bourdac hold, {mode}, code {FAR[code]} then {code}, trim {trims[mode]}"
-    return simulate(setting, f"hold_{mode}_{code}", title, plan, mode, end, stop)
+    return simulate(setting, f"hold_{mode}_{code}", title, plan, mode, end, stop, hot)
 
 
-def mode_change(setting):
+def mode_change(setting, hot):
     (first_mode, first_code, first_trim), (mode, code, trim) = CHANGE["before"], CHANGE["after"]
     plan, end, stop = change_plan()
     title = f"bourdac hold, {first_mode} code {first_code} at trim {first_trim}, then {mode} code {code} at trim {trim}"
-    return simulate(setting, "hold_change", title, plan, mode, end, stop)
+    return simulate(setting, "hold_change", title, plan, mode, end, stop, hot)
 
 
 def main():
@@ -123,14 +133,14 @@ def main():
     trims = {mode: relaxation.pick_trim(core, mode) for mode in PERIOD}
     figures = {f"{mode}_trim": trim for mode, trim in trims.items()}
     with ThreadPoolExecutor(WORKERS) as pool:
-        held = {mode: mode == "fast" and setting.temp >= HOT for mode in PERIOD}
-        runs = {mode: pool.submit(conversion, setting, trims, mode, code, held[mode]) for mode in PERIOD}
-        change = pool.submit(mode_change, setting) if code == CHANGE["after"][1] else None
+        hot = setting.temp >= HOT
+        runs = {mode: pool.submit(conversion, setting, trims, mode, code, hot) for mode in PERIOD}
+        change = pool.submit(mode_change, setting, hot) if code == CHANGE["after"][1] else None
         for mode, future in runs.items():
             waves, end = future.result()
             settle = settled(waves, end, setting.vref)
             figures[f"{mode}_settle_us"] = 1e6 * settle
-            if held[mode]:
+            if hot and mode == "fast":
                 drift, rc_drift = drifts(waves, end + settle, HOLD, setting.vref)
                 figures |= {"drift_lsb": abs(drift), "signed_drift_lsb": drift, "rc_drift_lsb": rc_drift}
         if change:

@@ -10,20 +10,25 @@ CODES = [0, 1, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 254, 255]
 WAVES = ["v(rc)", "v(clr)", "v(busy)", "v(vout)", "i(vdd_dac)", "i(vref_src)", "xctrl:vdd#branch"]
 
 
-def transient(period, stop):
-    return f".tran {period / 200:.6g} {stop:.9g} 0 {period / 40:.6g}"
+def transient(period, stop, longest=1 / 40):
+    """A transient to stop, printed every 200th of a period, its longest step a fraction of a period."""
+    return f".tran {period / 200:.6g} {stop:.9g} 0 {period * longest:.6g}"
 
 
-def core_frames(codes, mode, trim, start):
-    """Driver, clear and trim signals of back-to-back frames, as the logic gives them: every trim switch closes in the clear period."""
-    period, leg = PERIOD[mode], mode[0].upper()
-    up, down, clear = Signal(f"UP_{leg}"), Signal(f"DN_{leg}"), Signal("CLR")
-    idle = [Signal("UP_S" if leg == "F" else "UP_F"), Signal("DN_S" if leg == "F" else "DN_F")]
-    trims = [Signal(f"TQ{bit}", value) for bit, value in enumerate(bits(trim))]
-    for frame, code in enumerate(codes):
-        begin = start + 10 * frame * period
+def frame_signals(frames, trims):
+    """Driver, clear, trim and mode signals of frames given as (mode, code, start), as the sequencer drives the core.
+
+    Every trim switch closes in the clear period, and each frame takes the trim code of its mode.
+    """
+    first = frames[0][0]
+    legs = {mode: (Signal(f"UP_{mode[0].upper()}"), Signal(f"DN_{mode[0].upper()}")) for mode in PERIOD}
+    clear, speed = Signal("CLR"), Signal("SPEED", SPEED[first])
+    switches = [Signal(f"TQ{bit}", value) for bit, value in enumerate(bits(trims[first]))]
+    for mode, code, begin in frames:
+        period, (up, down) = PERIOD[mode], legs[mode]
+        speed.at(begin, SPEED[mode])
         clear.at(begin, 1)
-        for switch, value in zip(trims, bits(trim)):
+        for switch, value in zip(switches, bits(trims[mode])):
             switch.at(begin, 1).at(begin + period, value)
         up.at(begin, 0)
         down.at(begin, 1)
@@ -33,17 +38,23 @@ def core_frames(codes, mode, trim, start):
             down.at(begin + (1 + bit) * period, 1 - value)
         up.at(begin + 9 * period, 0)
         down.at(begin + 9 * period, 0)
-    return [up, down, clear, *idle, *trims, Signal("SPEED", SPEED[mode])]
+    return [*legs["fast"], *legs["slow"], clear, *switches, speed]
 
 
-def core_deck(setting, title, signals, stop, period, saved=("v(rc)", "v(clr)", "i(vref_src)")):
+def core_frames(codes, mode, trim, start):
+    """Signals of the codes converted back to back in one mode from start."""
+    period = PERIOD[mode]
+    return frame_signals([(mode, code, start + 10 * frame * period) for frame, code in enumerate(codes)], {mode: trim})
+
+
+def core_deck(setting, title, signals, stop, period, saved=("v(rc)", "v(clr)", "i(vref_src)"), longest=1 / 40):
     lines = setting.head(f"* {title}")
     lines += spice.supplies(setting, LOAD)
     lines += ["xcore VDD VSS VREF UP_F DN_F UP_S DN_S CLR TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 RC core",
               "xbias VDD VSS IREF bias", "xota VDD VSS RC VOUT VOUT IREF SPEED ota"]
     for signal in signals:
         lines += signal.lines(setting.vdd)
-    return lines + [".save " + " ".join(saved), transient(period, stop)]
+    return lines + [".save " + " ".join(saved), transient(period, stop, longest)]
 
 
 def core_errors(setting, mode, trim, codes):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches.hold import FAR, HOLD, PERIOD, change_plan, conversion_plan, drifts, frame_end, reset, settled
+from bourdac.frames import frame_signals
 from bourdac.measure import MeasurementError
 
 VREF = 1.2
@@ -100,3 +101,24 @@ def test_change_plan_turns_trim_bit_5_off_while_idle():
     assert plan.signals["TRIM5"].level(slow_start) == 1 and plan.signals["TRIM5"].level(fast_start) == 0
     assert plan.signals["TRIM1"].level(slow_start) == 0 and plan.signals["TRIM1"].level(fast_start) == 1
     assert stop - end > HOLD
+
+
+def test_frame_sources_follow_the_change_plan():
+    plan, end, stop = change_plan()
+    (_, _, slow_start), (_, _, fast_start) = plan.frames
+    signals = {signal.name: signal for signal in frame_signals(plan.frames, plan.trims)}
+    fast, slow = PERIOD["fast"], PERIOD["slow"]
+    # code 255 drives the slow leg up in every bit period, code 8 the fast leg only in bit 3
+    assert signals["UP_S"].level(slow_start + 1.5 * slow) == 1
+    assert signals["UP_F"].level(slow_start + 1.5 * slow) == 0
+    assert signals["UP_F"].level(fast_start + 4.5 * fast) == 1
+    assert signals["UP_F"].level(fast_start + 3.5 * fast) == 0
+    assert signals["DN_F"].level(fast_start + 3.5 * fast) == 1
+    # every trim switch closes in each clear period, then takes the frame's own trim
+    assert signals["TQ5"].level(slow_start + 5 * slow) == 1
+    assert signals["TQ5"].level(fast_start + 0.5 * fast) == 1
+    assert signals["TQ5"].level(fast_start + 1.5 * fast) == 0
+    assert signals["TQ1"].level(slow_start + 5 * slow) == 0
+    assert signals["TQ1"].level(fast_start + 1.5 * fast) == 1
+    assert signals["SPEED"].level(slow_start) == 0 and signals["SPEED"].level(fast_start) == 1
+    assert signals["UP_F"].level(end + fast) == 0 and signals["DN_F"].level(end + fast) == 0
