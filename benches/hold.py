@@ -15,7 +15,9 @@ from bourdac import measure, spice
 from bourdac.frames import LOAD, PERIOD, core_deck, frame_signals, transient
 from model import blocks, relaxation
 
-WORKERS = 3
+WORKERS = 2
+# below the dac bench, whose whole-DAC runs are the longest path of a sign-off
+NICENESS = 5
 FAR = {8: 255, 255: 8}
 HOLD = 100e-6
 # the sequencer drives the core, and the drift after a plain conversion is held, at the hot end of the range
@@ -122,6 +124,7 @@ def mode_change(setting, hot):
 
 
 def main():
+    os.nice(NICENESS)
     setting = spice.Setting()
     try:
         code = int(float(os.environ["SIGNOFF_CODE"]))

@@ -1,6 +1,7 @@
 """The model bench: block simulations, the model's trim and linearity, and its agreement with the core on transistors."""
 
 import math
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,9 @@ from bourdac import frames, measure, spice
 from model import blocks, relaxation
 
 JITTER = 100e-12
+WORKERS = 2
+# below the dac bench, whose whole-DAC runs are the longest path of a sign-off
+NICENESS = 5
 CARRIES = (64, 128, 192)
 
 
@@ -90,12 +94,13 @@ def cpu_seconds():
 
 def main():
     setting = spice.Setting()
-    core, fits = blocks.simulate(setting)
+    os.nice(NICENESS)
+    core, fits = blocks.simulate(setting, WORKERS)
     blocks_cpu = cpu_seconds()
     figures, picks = model_figures(core, fits)
     figures["blocks_cpu_s"] = blocks_cpu
     write_transfer(setting.folder, core, picks)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         measured = dict(zip(picks, pool.map(lambda mode: frames.core_errors(setting, mode, picks[mode], frames.CODES), picks)))
     gaps, steps = [], []
     for mode, errors in measured.items():
