@@ -19,11 +19,18 @@ build/ctrl/ctrl.spice: build/ctrl/ctrl.json bourdac/gates.py
 test: extracted
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, which is printed when all have ended
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: synth extracted
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		begin=$$(date +%s); signoff run $$config; status=$$?; \
-		echo "$$config took $$(( $$(date +%s) - begin )) s"; [ $$status -eq 0 ] || exit $$status; \
-	done
+	mkdir -p build/logs
+	pids=; for config in $(CONFIGS); do \
+		log=build/logs/$$(basename $$config .toml).log; \
+		( begin=$$(date +%s); signoff run $$config > $$log 2>&1; status=$$?; \
+		  echo "$$config took $$(( $$(date +%s) - begin )) s" >> $$log; exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 check: test signoff
 

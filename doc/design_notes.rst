@@ -834,6 +834,22 @@ Measures out of reach of the control section
    Results of ``.meas`` cards are not vectors in the control section, so the first ``startup`` deck computed nothing.
    Every measure that a later line uses is now a ``meas`` in the control section.
 
+Hold bench through the sequencer
+   The ``hold`` bench drove the core from frame sources at a fixed trim of 128. It now takes each mode's trim code
+   from the model and builds one plan of the macro's pins for each case (reset, the far code, the code, or the slow
+   frame, an idle mode change and the fast frame). At 70 C, where the drift is judged, the whole macro converts that
+   plan through its gate-level sequencer, and the clock stops three periods after BUSY falls. With ideal supplies the
+   outputs of an idle sequencer do not move, so in simulation a running clock would not reach RC. The first version
+   ran every case through the sequencer at a longest step of a 40th of a period and took 1,477 s of CPU for code 8
+   at the fast corner (``signoff sim signoff/bourdac.toml hold --corner fast --at code=8`` on commit 4db10aa). The
+   longest step was then set to an eighth of a period, which the hold needs only to follow the buffer's settling.
+   That took 678 s, and the drift moved from 0.0851 to 0.0828 LSB, the drift after the mode change from 0.1180 to
+   0.1181 LSB and the settling times by up to 0.19 µs. In a whole sign-off the six runs of the bench still took
+   3,015 s of CPU (commit 49364c6), so at tt and at the slow corner frame sources built from the same plan now drive
+   the core, buffer and bias. Code 8 at tt then took 87 s against 624 s, with settling times within 0.34 µs and the
+   drift after the mode change within 0.0003 LSB of the sequencer's (``signoff sim signoff/bourdac.toml hold
+   --corner tt`` on commit 26d33d1).
+
 Conversion
 ----------
 
