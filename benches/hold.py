@@ -20,7 +20,7 @@ WORKERS = 2
 NICENESS = 5
 FAR = {8: 255, 255: 8}
 HOLD = 100e-6
-# the sequencer drives the core, and the drift after a plain conversion is held, at the hot end of the range
+# the sequencer drives the core at the hot end of the range, where leakage is largest
 HOT = 70
 SETTLE_ROOM = {"fast": 15e-6, "slow": 120e-6}
 BAND_LSB = 0.1
@@ -111,7 +111,7 @@ def change_plan():
 
 
 def conversion(setting, trims, mode, code, hot):
-    plan, end, stop = conversion_plan(trims, mode, code, hot and mode == "fast")
+    plan, end, stop = conversion_plan(trims, mode, code, mode == "fast")
     title = f"bourdac hold, {mode}, code {FAR[code]} then {code}, trim {trims[mode]}"
     return simulate(setting, f"hold_{mode}_{code}", title, plan, mode, end, stop, hot)
 
@@ -143,7 +143,7 @@ def main():
             waves, end = future.result()
             settle = settled(waves, end, setting.vref)
             figures[f"{mode}_settle_us"] = 1e6 * settle
-            if hot and mode == "fast":
+            if mode == "fast":
                 drift, rc_drift = drifts(waves, end + settle, HOLD, setting.vref)
                 figures |= {"drift_lsb": abs(drift), "signed_drift_lsb": drift, "rc_drift_lsb": rc_drift}
         if change:
