@@ -834,6 +834,17 @@ Measures out of reach of the control section
    Results of ``.meas`` cards are not vectors in the control section, so the first ``startup`` deck computed nothing.
    Every measure that a later line uses is now a ``meas`` in the control section.
 
+ngspice's own threads
+   ``signoff``'s header set only the seed and reltol, so every ngspice run used ngspice's own threads for the device
+   models. A run of 20 frames of a 256-code core run (fast mode, tt) took 22.9 s of wall time and 43.8 s of CPU that
+   way, 29.1 s and 28.8 s with ``num_threads=1``, and 24.5 s and 24.2 s with ``num_threads=1`` and KLU, whose held
+   values differ from the default solver's by 4e-12 LSB. With eight cores shared by every bench of a sign-off the
+   threads only added CPU, and ``signoff run signoff/bourdac.toml`` spent 188 minutes of CPU in 29.6 minutes on
+   commit c29d786. Every configuration now sets ``num_threads=1 klu`` with reltol. The model bench at tt then took
+   92.6 s of CPU against 150.7 s, with its DNL within 0.0014 LSB and its agreement within 0.0003 LSB of the earlier
+   figures (``signoff sim signoff/bourdac.toml model --corner tt``). No bench runs a ``.noise`` analysis, which KLU
+   breaks.
+
 Hold bench through the sequencer
    The ``hold`` bench drove the core from frame sources at a fixed trim of 128. It now takes each mode's trim code
    from the model and builds one plan of the macro's pins for each case (reset, the far code, the code, or the slow
@@ -1213,9 +1224,10 @@ Crossings
 ---------
 
 ``make crossings`` ran the ``tau``, ``release``, ``supply``, ``loop``, ``startup`` and ``hold`` benches at the four
-crossings on commit 0ca2bab (extracted core, buffer and bias from their schematics with estimated wire loads),
-before the fast leg was redrawn with shared drains; they have not been run again since. Every
-row held except the ones below.
+crossings on the drawing of commit 0a5fbc0 (the smaller legs), extracted core, buffer and bias from their schematics
+with estimated wire loads. The run started on commit 26d33d1. Its ``hold`` runs used the bench of commit c25ae1a,
+and the ``hold`` run at ss, 0 C, 1.98 V was repeated on commit b161fc2, because the bench of commit 26d33d1 held
+the drift only at 70 C. Logs are in ``runs/crossings/`` (not committed). Every row held except the ones below.
 
 .. list-table::
    :header-rows: 1
@@ -1225,19 +1237,30 @@ row held except the ones below.
      - Figure
    * - ss, 0 C, 1.98 V, passives high
      - ``release_timing_zero``
-     - 0.116 ns against 0.1 ns
-   * - ss, 0 C, 1.62 V, passives low
-     - τ at trim code 255 below the τ needed
-     - 286.9 ns against 288.5 ns (fast mode), 2868 ns against 2885 ns (slow mode)
+     - 0.145 ns against 0.1 ns
+   * - ff, 70 C, 1.98 V, passives high
+     - ``release_slow_step``
+     - 0.055 LSB against 0.05 LSB
    * - ff, 70 C, 1.98 V, passives high
      - τ at trim code 0 above the τ needed
-     - 296.7 ns against 288.5 ns (fast mode), 2960 ns against 2885 ns (slow mode)
+     - 297.0 ns against 288.5 ns (fast mode), 2965 ns against 2885 ns (slow mode)
+   * - ss, 0 C, 1.62 V, passives low
+     - τ at trim code 255 without the 5% margin
+     - 288.7 ns against 288.5 ns (fast mode), 2887 ns against 2885 ns (slow mode)
 
-The fast and hot crossing at low supply (ff, 70 C, 1.62 V, passives low) met every row: phase margin 64.2 deg at
-code 128 in fast mode, hold drift 0.206 LSB at code 255, VOUT settling 2.92 µs (fast) and 14.5 µs (slow). The two
-passive-against-transistor crossings fall 0.6% and 2.8% short of the trim span, as the plan expected. The NMOS
-gate's late release at the slow and cold crossing comes from the VREF-domain gate stages, which run at 1.2 V whatever
-VDD is, against a PMOS gate that is faster at 1.98 V.
+The NMOS gate's late release at the slow and cold crossing comes from the VREF-domain gate stages, which run at
+1.2 V whatever VDD is, against a PMOS gate that is faster at 1.98 V. It was 0.116 ns on the drawing of commit
+0ca2bab. The slow release step at the hot crossing with passives high was 0.042 LSB at the fast corner, so the
+smaller slow leg, which lost its dummies, leaves it little room. The smaller fast leg moved τ up by its larger
+on-resistance, so code 255 now just reaches the τ needed at ss, 0 C, 1.62 V with passives low (0.6% short before)
+and code 0 stays 2.9% above it at ff, 70 C, 1.98 V with passives high (2.8% before). Both passive-against-transistor
+crossings lie outside the trim span, as the plan expected.
+
+The other rows held with these worst figures over the four crossings: phase margin 63.8 deg (ss, 0 C, 1.62 V,
+passives low, code 128, slow mode), bias start-up 2.40 µs, bias current 118 to 175 nA, VREF current 0.087 µA
+(ss, 0 C, 1.98 V), hold drift 0.217 LSB (ff, 70 C, 1.98 V, passives high, code 255), drift after the mode change
+0.122 LSB, VOUT settling 3.33 µs (fast mode) and 22.1 µs (slow mode), hold leakage 27.8 pA, fast release step
+0.076 LSB and its ten mismatch samples 0.077 LSB at most.
 
 Sequencer flow
 --------------
