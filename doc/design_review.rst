@@ -5,9 +5,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
 of the plan and the specification added one case. The first cut (every block on transistors, schematic netlists)
 was reviewed from its netlists, benches and waveforms, which gave findings 12 to 18, and the plan's changes were read
 once more against the specification, which gave findings 19 to 23. The model's first comparison with the core
-gave finding 24. Each finding below names its failing case, the
-fix taken, and the test or run that covers it. "Status" says where that test or run stands in the current tree; an item that is not
-built yet is also listed in ``signoff/pending``.
+gave finding 23a. The drawn core and the model were then reviewed from their netlists, benches and one AC run of
+the extracted fast leg, which gave findings 24 to 27, and the plan's changes for the carries gave 28 to 31. Each
+finding below names its failing case, the fix taken, and the test or run that covers it. "Status" says where that
+test or run stands in the current tree, from ``signoff run signoff/bourdac.toml`` on commit b161fc2 (extracted
+core, buffer, bias and sequencer from their schematics) unless it names another run; an item that is not built yet
+is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +30,7 @@ built yet is also listed in ``signoff/pending``.
        frames.
      - ``dac`` bench prints ``fast_frame_rate_ksps`` and ``slow_frame_rate_ksps`` from the CLR edges; the logic
        bench case with START held high
-     - 500 and 50 kS/s at every corner (extracted core); the logic bench's back-to-back cases pass on the RTL and
+     - 500 and 50 kS/s at every corner; the logic bench's back-to-back cases pass on the RTL and
        the gate netlist
    * - 2
      - Logic clocking about 19 flops each period and a 1.5 MHz buffer pushed the fast-mode total to 21.5 to
@@ -37,8 +40,7 @@ built yet is also listed in ``signoff/pending``.
        multiplexer, and the buffer GBW is about 1 MHz where both pairs conduct.
      - ``dac`` bench prints ``fast_ctrl_power_uw`` (ctrl's own VDD current, probed in the whole-DAC run);
        ``loop`` bench prints the buffer supply current
-     - ctrl 2.41 µW, total 21.02 µW at tt (extracted core, run on commit 36fcd46, with the buffer's input
-       followers)
+     - ctrl 2.38 µW, total 21.16 µW at tt over the 256 codes (see 26)
    * - 3
      - The 16 function codes draw 0.73 C VREF² per frame from VREF against 1.25 C VREF² averaged over all codes,
        so power taken on them reads about 3 µW low.
@@ -46,7 +48,7 @@ built yet is also listed in ``signoff/pending``.
      - Power is the whole DAC's VDD power on the 16 codes plus VREF power averaged over all 256 codes from the
        core in the same bench. Repeated code 171 is printed as the worst case.
      - ``dac`` bench prints VDD power, VREF power on the 16 codes, the 256-code VREF mean and code 171 apart
-     - VREF 4.89 µW on the 16 codes against 8.32 µW over 256 codes, fast, tt (extracted core)
+     - superseded by 26, which takes VDD over the 256 codes too; VREF 8.16 µW over 256 codes, fast, tt
    * - 4
      - VOUT is still slewing when BUSY falls (code 255 after code 8 is 3.9 LSB off), so a hold window opened at
        BUSY reads settling as drift.
@@ -54,8 +56,8 @@ built yet is also listed in ``signoff/pending``.
      - The hold window opens once VOUT has settled to 0.1 LSB, after the far code was converted first. VOUT
        settling is stated in the pin table (5 µs fast, 50 µs slow).
      - ``hold`` bench prints ``settle_us`` and ``drift_lsb``; ``dac`` bench prints VOUT − V(rc) when BUSY falls
-     - settled within 3.06 µs (fast mode) and 18.5 µs (slow mode) at every corner; 0.196 LSB of drift at the fast
-       corner (extracted core)
+     - settled within 3.59 µs (fast mode) and 24.6 µs (slow mode) at every corner; 0.093 LSB of drift at the fast
+       corner
    * - 5
      - With heads, poly width, tc1 and the MIM edge term the τ spread is ×1.29 and ×0.755, which left 1 to 3% of
        trim margin instead of 5%.
@@ -64,9 +66,9 @@ built yet is also listed in ``signoff/pending``.
        modes.
      - ``tau`` bench at trim codes 0 and 255 at the slow and fast corners; the ``dac`` bench prints each mode's
        trim code
-     - at code 0 on the slow corner τ is 6.5% (fast mode) and 6.9% (slow mode) below the τ needed, and at code
-       255 on the fast corner 9.3% and 8.9% above it (``tau`` bench, extracted core); the model picks codes 24
-       and 25 at the slow corner and 207 and 208 at the fast corner
+     - at code 0 on the slow corner τ is 6.2% (fast mode) and 6.4% (slow mode) below the τ needed, and at code
+       255 on the fast corner 9.7% and 9.6% above it (``tau`` bench on commit 680ed0e, the smaller legs); the model
+       picks codes 21 and 23 at the slow corner and 202 and 205 at the fast corner
    * - 6
      - With passives and transistors at opposite corners τ needs 0.70 to 1.42 of the typical C, beyond an 8-bit
        trim of ±30%.
@@ -74,8 +76,9 @@ built yet is also listed in ``signoff/pending``.
      - The trim covers the three locked corners. The crossings are run outside CI and listed with their τ
        shortfall.
      - crossing runs of the ``tau`` bench
-     - code 255 is 0.6% short at ss, 0 C, 1.62 V with passives low, and code 0 is 2.8% over at ff, 70 C, 1.98 V
-       with passives high (extracted core); listed in ``signoff/pending``
+     - code 255 reaches the τ needed with 0.06% to spare at ss, 0 C, 1.62 V with passives low, and code 0 is
+       2.9% over at ff, 70 C, 1.98 V with passives high (``make crossings`` on the smaller legs, design notes,
+       Crossings); listed in ``signoff/pending``
    * - 7
      - In slow mode the ten driven sections release 0.5 to 0.8% of C into the capacitor after the MSB, which took
        the slow-mode DNL sum to 0.51 to 0.54 LSB.
@@ -83,7 +86,8 @@ built yet is also listed in ``signoff/pending``.
      - C raised from 8 to 9 pF, DNL budgeted per mode, trim picked by the largest \|DNL\|, C toward 10 pF as the
        lever.
      - model bench (DNL per mode at the trim it picks)
-     - largest \|DNL\| 0.407 LSB (slow corner, slow mode, model)
+     - largest \|DNL\| 0.416 LSB (slow corner, slow mode, model); 0.365 LSB over the 256 codes on transistors
+       there (see 24 and 25)
    * - 8
      - The kit's res_high_po model carries only the area part of the body capacitance, and Magic extracts none
        from the body, so benches and model would see about a quarter of the line capacitance.
@@ -101,7 +105,7 @@ built yet is also listed in ``signoff/pending``.
        change.
      - ``dac`` slow run converts code 255 fast, changes SPEED and TRIM while idle, then converts code 128 slow
        (``change_fast_error_lsb``, ``change_slow_error_lsb``); logic bench case writing TRIM mid-frame
-     - −0.048 and 0.038 LSB at tt (extracted core); the logic bench's cases of TRIM, CODE and SPEED changing
+     - −0.016 and 0.132 LSB at tt; the logic bench's cases of TRIM, CODE and SPEED changing
        during a frame pass
    * - 10
      - The clear residual was budgeted at 0.10 LSB although an initial value is divided by 256, and the
@@ -109,27 +113,28 @@ built yet is also listed in ``signoff/pending``.
      - minor
      - Budget entries corrected (code error 0.82 LSB, DNL 0.37 LSB slow and 0.38 LSB fast).
      - model bench prints each contribution where it can be switched off
-     - printed at every corner; the line charge at release dominates (Linearity in the datasheet)
+     - printed at every corner; the legs' charge returned after the MSB dominates (see 24)
    * - 11
      - The whole-DAC run takes about 6 minutes a mode, so the ``dac`` bench needs 12 to 13 minutes a corner.
      - minor
      - Budget restated at 13 minutes. Both modes run side by side in the bench.
      - ``dac`` bench prints ``cpu_s``
-     - 3901 s of CPU at tt on the extracted core, with the model's block simulations (run on commit 36fcd46)
+     - 1,915 s of CPU at tt with the 256-code runs, one thread per ngspice run (see 31)
    * - 12
      - Release step. At the end of the MSB period the 1.8 V rise of the 32 µm leg PMOS gate had no path but the
        line into C: V(RC) jumped by +0.23 LSB after code 255 and −0.08 LSB after code 0 (fast, tt), and the leg's
        junctions added about 0.4 LSB that depends on the code. The bisection on code 128 hid it by detuning T/τ
        by about 0.25%.
      - breaks the DNL row once extraction adds leg capacitance
-     - The fast leg is sized to its 1% on-resistance budget, and each leg's gate edges at release are taken back
-       by an edge that follows the release (an NMOS dummy on each leg, a PMOS dummy on the slow leg and a small MIM
-       capacitor from the fast leg to an inverter on VREF). The code-dependent part is printed for the model.
+     - The fast leg's PMOS gate edge at release is taken back by an edge that follows the release, through two MIM
+       capacitors in series from the leg to an inverter on vmax. The legs carry no dummies since the smaller legs of
+       25. The code-dependent part is printed for the model.
      - ``release`` bench: jumps after codes 255 and 0 and their difference in each mode at every corner, held by
        the project's rows (0.1 LSB each jump, step 0.1 LSB fast and 0.05 LSB slow), ten mismatch samples at tt,
        the code-dependent part at codes 127 and 128; the same step rows in ``signoff/core.toml`` on the extracted
        core; ``bench_dnl``
-     - met on the extracted core at every corner (fast jumps 0.092 LSB, fast step 0.095 LSB, slow step 0.023 LSB worst); ``bench_dnl`` missed at 0.57 to 0.67 LSB and listed, see the design notes (Conversion); the model carries the line charge returned at release
+     - met at every corner (fast jumps 0.065 LSB, fast step 0.079 LSB, slow step 0.042 LSB worst); ``bench_dnl``
+       0.365 LSB worst (slow corner, slow mode), see 25
    * - 13
      - An unselected trim group's bottom plate floats. A slow frame of code 255 at trim 224 and then a fast frame
        of code 8 at trim 222 (bit 5 turned off) drove that plate below VSS at the next clear, and its switch
@@ -139,7 +144,7 @@ built yet is also listed in ``signoff/pending``.
        (``trim_sw = trim_q | clr`` in the sequencer).
      - ``hold`` bench case of the mode change, held by the project's row ``hold_drift_mode_change`` (0.5 LSB) at
        every corner
-     - 0.080 LSB worst (fast corner, extracted core)
+     - 0.115 LSB worst (slow corner)
    * - 14
      - With VDD at 0 and VREF at 1.2 V through 20 Ω both fast-leg devices conducted: 1.05 mA from VREF.
      - breaks the macro in use
@@ -147,7 +152,7 @@ built yet is also listed in ``signoff/pending``.
        VREF domain and give 0 for an unpowered input, and each leg is interlocked (the PMOS needs UP high with DN
        and CLR low, the NMOS needs DN high with UP low). RST_N is held low while VDD ramps.
      - ``supply`` bench, held by the project's row ``supply_order`` (0.1 µA) at every corner
-     - 0.065 µA worst (tt, extracted core); 1.05 mA in the first cut
+     - 0.066 µA worst (tt); 1.05 mA in the first cut
    * - 15
      - The startup bench could not fail on a dead bias, since it timed settling against the final current, and its
        ramp was 10 µs only.
@@ -164,7 +169,7 @@ built yet is also listed in ``signoff/pending``.
      - An equal NMOS tail, a zero resistor that cancels the output pole and a smaller Miller capacitor.
      - ``hold`` bench: settling to 0.1 LSB after BUSY falls, code 8 after 255 and 255 after 8, both modes, held by
        the project's rows ``vout_settling_fast`` (5 µs) and ``vout_settling_slow`` (50 µs) at every corner
-     - 3.06 µs (fast mode) and 18.5 µs (slow mode) worst, met at every corner
+     - 3.59 µs (fast mode) and 24.6 µs (slow mode) worst, met at every corner
    * - 17
      - VOUT follows the conversion while BUSY is high, since each clear takes RC to 0 (fast, tt: VOUT falls from
        0.78 V to 0.30 V within the frame of code 192). A supply monitor or buck reference fed from VOUT sees the dip
@@ -223,7 +228,7 @@ built yet is also listed in ``signoff/pending``.
        crowbar state.
      - ``supply`` bench
      - see 14
-   * - 24
+   * - 23a
      - The model, set against a core-level run with the buffer loading RC, missed by 0.58 to 0.81 LSB in fast mode:
        the buffer lags the conversion by hundreds of millivolts, an input device turns off, and the gate charge of
        the input pairs on RC moves with that imbalance and has not come back at the sample instant.
@@ -233,5 +238,85 @@ built yet is also listed in ``signoff/pending``.
        holds.
      - ``model`` bench (agreement at the 16 codes in both modes, every corner); ``offset``, ``loop``, ``hold``,
        ``startup`` and ``cin`` benches
-     - agreement 0.206 LSB worst (fast corner, fast mode); offset 3.62 mV; phase margin 66.4 deg (run on commit
-       36fcd46)
+     - agreement 0.159 LSB worst (slow corner, fast mode); offset 3.62 mV; phase margin 66.4 deg
+   * - 24
+     - The model put the fast leg's capacitance on the line. The extracted LEG_F carries 47 to 50 fF, which the
+       driver holds through every bit and returns to C only after the MSB, but the model fitted it as 71 fF of
+       distributed line that trades charge with RC at every bit. Its DNL (0.425 LSB) understated the transistors'
+       (0.578 LSB at tt) by about a third, while the jumps after codes 127 and 128 implied only about 22 fF.
+     - the DNL limit is missed on transistors while its row passes
+     - Each leg is a node of its own in the model, held by the driver through every bit and fitted from the jumps
+       after codes 127 and 128 through the model's own network. The line keeps its body figure, read from the
+       netlist. Each trim bit that is on sits behind its switch's resistance, and neighbouring trim plates share a
+       pair term. The jumps understate the leg because they are read against V(rc) at the release instant, while
+       the charging current still flows through trim bit 7's switch (815 Ω before 2.79 pF, 0.27 LSB at tt).
+     - project row ``model_steps`` (the model's steps at 63/64, 127/128 and 191/192 and its largest \|DNL\| over
+       the same 256 frames against the transistors', 0.1 LSB, both modes, every corner); ``core_dnl``
+     - ``model_steps`` 0.082 LSB worst (slow corner, fast mode); the model's DNL 0.416 LSB, the transistors' 0.383
+       LSB
+   * - 25
+     - The carry step was left out of reach though its cause was known: the leg's charge C_leg (b7 VREF − V(rc))
+       steps every carry by about 0.012 LSB of DNL a femtofarad. ``bench_dnl`` was 0.58 to 0.67 LSB in fast mode.
+     - breaks the DNL limit on transistors
+     - The fast leg is a 26.4 µm PMOS in six fingers and a 4.2 µm NMOS in two (on-resistance about 1.1% of the
+       path, pull-up and pull-down within 0.27% of the path at every corner), its compensation two MIMs in series
+       on vmax, and the NMOS dummy is gone, so LEG_F carries 28.9 fF against 47.1 fF. The slow leg lost its dummies.
+       A capacitor stepped with the MSB and a leg released after every bit were tried on ideal elements and not
+       built (design notes, Carries).
+     - ``bench_dnl`` and ``core_dnl`` (0.5 LSB, both modes, every corner), with the code error, power, release,
+       timing, leakage, supply-order and hold rows
+     - ``core_dnl`` 0.383 LSB and ``bench_dnl`` 0.365 LSB worst (slow corner); every other row met
+   * - 26
+     - Power took VDD from the 16 codes, which average one rising UP edge a frame against 2.25 over all codes, and
+       the worst code was not printed.
+     - hides a figure
+     - VDD and VREF energy of every frame of the 256-code core runs, plus the sequencer's mean power from the
+       whole-DAC run; the average and the worst code's total are printed, and the datasheet plots power against
+       code.
+     - ``dac`` bench: ``fast_power_uw`` and ``slow_power_uw`` (the locked power rows), ``*_worst_power_uw``
+     - 21.16 µW (fast) and 2.76 µW (slow) at tt; code 171 back to back 24.83 µW and 3.10 µW
+   * - 27
+     - The hold bench converted at a fixed trim of 128 from ideal frame sources, SPEED scaled the buffer's bias
+       straight from the pin while the sequencer latched it for the driver, and the crossings predated the redrawn
+       fast leg and the input followers.
+     - minor
+     - The hold bench takes the model's trim codes and drives the core through the gate-level sequencer at 70 C
+       (frame sources of the same plan elsewhere). The sequencer's ``bias_fast`` output, latched with START, sets
+       the buffer's bias. ``make crossings`` was run again.
+     - ``hold`` rows; the logic bench's coverage bin of SPEED changed while BUSY is high, with ``bias_fast``
+       checked against the reference model; ``make crossings``
+     - hold drift 0.093 LSB; the logic bench passes on the RTL and the gate netlist and fails when ``bias_fast``
+       follows the pin; crossings in ``signoff/pending``
+   * - 28
+     - The 256-code runs start from an operating point, so the carries at run boundaries would compare frames
+       with different histories.
+     - hides a row
+     - Each run opens with three discarded frames of the codes before its first, and code 128 is converted after
+       127, 0 and 255.
+     - project row ``code128_history`` (0.05 LSB)
+     - 0.024 LSB worst (slow corner, fast mode)
+   * - 29
+     - A capacitor stepped with the MSB would also step after codes 255 and 0, where the release rows read the gate
+       edges alone, and a replica of the leg cannot follow the slow line's body.
+     - would break the release rows
+     - Not built: the smaller legs met the DNL limit. On ideal elements a 29 fF step took the MSB term from 0.71 to
+       −0.12 LSB at tt and moved codes 0 and 255 by +0.36 and −0.47 LSB.
+     - design notes (Carries, attempt 2)
+     - not built
+   * - 30
+     - A leg released at the end of every bit period has no clock edge inside a period, and a delay of kit cells
+       spreads over the corners into the trim span and costs gate energy.
+     - would eat the trim span and the power
+     - Not built. On ideal elements a 10 ns float (fast) and a 100 ns float (slow) took the MSB term to within
+       0.07 LSB.
+     - design notes (Carries, attempt 3)
+     - not built
+   * - 31
+     - CPU time: the hold bench through the sequencer, the 256-code runs at every corner and the whole macro would
+       take CI past its time.
+     - minor
+     - Every simulation runs ngspice on one thread with KLU (its own threads had cost half again the CPU), the hold
+       bench uses the sequencer only at 70 C, the hold and model benches run below the dac bench's priority, and
+       ``make signoff`` runs its configurations side by side. Each run has its line in the design notes' CPU table.
+     - ``.ci/run`` on a clean clone; design notes (Sign-off time)
+     - ``signoff run signoff/bourdac.toml`` 19 minutes and 134 minutes of CPU on 8 cores
