@@ -26,59 +26,78 @@ buffer drives VOUT. A frame is ten periods: clear, eight bits and settling.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit 36fcd46. The core (driver,
+Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit b161fc2. The core (driver,
 line, trim array and clear switch) is simulated from its own extraction: Magic's netlist of `layout/core.tcl` plus
 the line's body capacitance. The buffer, bias and sequencer are simulated from their schematics (the sequencer as
 its gate netlist of kit cells) with estimated wire loads. "Model" rows come from the Python model, whose parameters
-are block simulations of the extracted core at the same corner. "Worst" is the worst corner of the row.
+are block simulations of the extracted core at the same corner. "Worst" is the worst corner of the row. The tool's
+table labels every row "on the schematic", as it does for a configuration of kind models; the run's netlists show
+the core's extraction in every bench that holds the core.
 
 | Row | Limit | At tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|
-| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.404 LSB | | tt, fast mode, code 192 | extracted core |
-| fast_code_error | 1 LSB | 0.404 LSB | 0.676 LSB | slow, code 192 | extracted core |
-| slow_code_error | 1 LSB | 0.323 LSB | 0.426 LSB | slow, code 64 | extracted core |
-| power_fast: VDD power on 16 codes plus VREF power over 256 codes | 22 µW | 21.02 µW | | tt | extracted core |
+| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.252 LSB | | tt, slow mode, code 191 | extracted core |
+| fast_code_error | 1 LSB | 0.199 LSB | 0.328 LSB | fast, code 191 | extracted core |
+| slow_code_error | 1 LSB | 0.252 LSB | 0.286 LSB | slow, code 64 | extracted core |
+| power_fast: VDD and VREF over 256 codes | 22 µW | 21.16 µW | | tt | extracted core |
 | power_slow | 4 µW | 2.76 µW | | tt | extracted core |
-| dnl: largest \|DNL\| over 256 codes, both modes | 0.5 LSB | 0.318 LSB | 0.407 LSB | slow, slow mode | model |
-| inl_fast (stretch): largest \|INL\| over 256 codes, fast mode | 0.5 LSB | 0.350 LSB | 0.425 LSB | slow | model |
-| model_agreement: model against the core on transistors, 16 codes | 0.25 LSB | 0.163 LSB | 0.206 LSB | fast, fast mode | model and extracted core |
-| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.196 LSB | fast, code 255 | extracted core |
+| dnl: largest \|DNL\| over 256 codes, both modes | 0.5 LSB | 0.325 LSB | 0.416 LSB | slow, slow mode | model |
+| inl_fast (stretch): largest \|INL\| over 256 codes, fast mode | 0.5 LSB | 0.233 LSB | 0.358 LSB | slow | model |
+| model_agreement: model against the core on transistors, 16 codes | 0.25 LSB | 0.070 LSB | 0.159 LSB | slow, fast mode | model and extracted core |
+| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.093 LSB | fast, code 8 | extracted core |
 | buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes | 4 mV | 3.62 mV | | tt, code 8, slow mode | schematic |
 | buffer_stability: phase margin into 2 pF | 60 deg min | 69.4 deg | 66.4 deg | fast, code 128, slow mode | schematic |
 | bias_startup: from VDD at 1.62 V to the bias within 2% | 20 µs | 1.48 µs | 2.13 µs | fast | schematic |
 | logic_bench: mismatches against the reference model | 0 | 0 | | RTL and gate netlist | Icarus Verilog |
 | logic_reset: outputs unknown after reset | 0 | 0 | | RTL and gate netlist | Icarus Verilog |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 12.49 ns, 0.275 ns | | slow and fast Liberty corners | OpenROAD flow |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 12.51 ns, 0.312 ns | | slow and fast Liberty corners | OpenROAD flow |
+
+The transistors' linearity over all 256 codes, converted in order by the extracted core with its buffer and bias at
+the model's trim codes, beside the model's conversion of the same frames (`dac` bench):
+
+| Corner, mode | Trim | DNL, transistors (code) | DNL, model | INL, transistors (code) | Power, mean of 256 codes | Power, worst code |
+|---|---|---|---|---|---|---|
+| tt, fast | 94 | 0.306 LSB (128) | 0.325 LSB | 0.273 LSB (159) | 21.16 µW | 24.83 µW (171) |
+| tt, slow | 96 | 0.284 LSB (192) | 0.322 LSB | 0.274 LSB (159) | 2.76 µW | 3.10 µW (171) |
+| slow, fast | 21 | 0.383 LSB (128) | 0.301 LSB | 0.296 LSB (112) | 17.04 µW | 20.24 µW (171) |
+| slow, slow | 23 | 0.365 LSB (192) | 0.416 LSB | 0.325 LSB (96) | 2.17 µW | 2.47 µW (213) |
+| fast, fast | 202 | 0.281 LSB (128) | 0.321 LSB | 0.377 LSB (159) | 27.66 µW | 31.86 µW (171) |
+| fast, slow | 205 | 0.238 LSB (128) | 0.278 LSB | 0.298 LSB (159) | 4.05 µW | 4.43 µW (171) |
+
+Power is VDD and VREF over each frame of the 256-code core runs, plus the sequencer's mean power from the whole-DAC
+run of the 16 codes. The specification judges it at tt only. In fast mode the core runs draw 0.24 to 0.57 µW less
+from VDD than the whole DAC at the same codes, so the fast-mode figure may read that much low (design notes, Power
+over every code).
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Worst at | Source |
 |---|---|---|---|---|
-| bench_dnl: step between neighbouring bench codes | 0.5 LSB | 0.665 LSB (missed) | slow, fast mode, 191 to 192 | extracted core |
-| release jumps after codes 255 and 0, fast mode | 0.1 LSB | 0.092 LSB | slow | extracted core |
-| release step, fast mode (and ten mismatch samples at tt) | 0.1 LSB | 0.095 LSB (0.022 LSB) | slow (tt) | extracted core |
-| release jumps after codes 255 and 0, slow mode | 0.1 LSB | 0.015 LSB | fast | extracted core |
-| release step, slow mode | 0.05 LSB | 0.023 LSB | fast | extracted core |
-| release timing, data edge to release edge | 0.1 ns | 0.051 ns | fast, NMOS gate | extracted core |
-| hold leakage into RC | 150 pA | 47.9 pA | fast | extracted core |
-| supply_order: VREF current while VDD ramps, flops woken in the crowbar state | 0.1 µA | 0.065 µA | tt | extracted core |
-| VOUT settling after BUSY falls, fast mode | 5 µs | 3.06 µs | fast, code 8 | extracted core |
-| VOUT settling after BUSY falls, slow mode | 50 µs | 18.5 µs | slow, code 8 | extracted core |
-| hold drift after a mode change that turns trim bit 5 off | 0.5 LSB | 0.081 LSB | fast | extracted core |
+| core_dnl: largest \|DNL\| over 256 codes on transistors, both modes (the specification's limit) | 0.5 LSB | 0.383 LSB | slow, fast mode, 127 to 128 | extracted core |
+| core_inl (stretch): largest \|INL\| over 256 codes on transistors | 0.5 LSB | 0.377 LSB | fast, fast mode | extracted core |
+| bench_dnl: step between neighbouring bench codes | 0.5 LSB | 0.365 LSB | slow, slow mode, 191 to 192 | extracted core |
+| code128_history: code 128 after 127, 0 and 255 | 0.05 LSB | 0.024 LSB | slow, fast mode | extracted core |
+| model_steps: the model's steps at 63/64, 127/128, 191/192 and its DNL against the transistors' | 0.1 LSB | 0.082 LSB | slow, fast mode | model and extracted core |
+| release jumps after codes 255 and 0, fast mode | 0.1 LSB | 0.065 LSB | slow | extracted core |
+| release step, fast mode (and ten mismatch samples at tt) | 0.1 LSB | 0.079 LSB (0.016 LSB) | fast (tt) | extracted core |
+| release jumps after codes 255 and 0, slow mode | 0.1 LSB | 0.035 LSB | slow | extracted core |
+| release step, slow mode | 0.05 LSB | 0.042 LSB | fast | extracted core |
+| release timing, data edge to release edge | 0.1 ns | 0.061 ns | fast, NMOS gate | extracted core |
+| hold leakage into RC | 150 pA | 27.8 pA | fast | extracted core |
+| supply_order: VREF current while VDD ramps, flops woken in the crowbar state | 0.1 µA | 0.066 µA | tt | extracted core |
+| VOUT settling after BUSY falls, fast mode | 5 µs | 3.59 µs | slow, code 8 | extracted core |
+| VOUT settling after BUSY falls, slow mode | 50 µs | 24.6 µs | slow, code 8 | extracted core |
+| hold drift after a mode change that turns trim bit 5 off | 0.5 LSB | 0.115 LSB | slow | extracted core |
 | final bias current, 10 µs and 1 ms ramps | 100 to 200 nA | 113.3 to 181.0 nA | slow, fast | schematic |
 | VOUT − VIN after start-up | 10 mV | 1.23 mV | slow | schematic |
 | buffer input capacitance change, 50 mV to 1.2 V (stretch) | 45 fF | 19.0 fF | slow, fast mode | schematic |
 
-The run took 37 minutes on 8 cores (29 of them for the rows, 8 for the planted faults) and its verdict was SIGNOFF
-OPEN, with `bench_dnl` the only open row; all four planted faults were caught. `signoff run signoff/core.toml`, the
-drawn core alone (DRC, LVS, the project's extraction and the release step at three corners, with the planted layout
-fault), ended SIGNOFF PASS on the same commit; the drawn core is 40,665 µm². The next commit, 2138848, shortened
-the model's block simulations (one bare core per trim code, a coarser time step, shorter drives) so that CI fits
-its time. `.ci/run` on a clean clone of 2138848 with an empty HOME took 21 minutes on 8 cores and passed: SIGNOFF
-OPEN with `bench_dnl` the only open row and all four planted faults caught, and SIGNOFF PASS for the core. Every
-transistor figure was the same as above, and the model's rows moved by 0.002 LSB at most (dnl 0.409 LSB, inl_fast
-0.425 LSB, model_agreement 0.207 LSB). The open items, with their reasons, stand in `signoff/pending`. Crossing runs
-are recorded in `doc/design_notes.rst`.
+The run took 19 minutes on 8 cores and 134 minutes of CPU. Every row was met and all three planted faults of this
+configuration were caught; its verdict was SIGNOFF FAIL only because `signoff/pending` still held the `bench_dnl`
+row, which the next commit removed. `signoff run signoff/core.toml`, the drawn core alone (DRC, LVS, the project's
+extraction and the release steps at three corners, with the planted layout fault), ended SIGNOFF PASS on commit
+a049086; the drawn core is 38,937 µm². The open items, with their reasons, stand in `signoff/pending`. Crossing
+runs, the attempts on the carries and the CPU of a sign-off are recorded in `doc/design_notes.rst`.
 
 ## Use
 
@@ -86,11 +105,13 @@ The sign-off tool `signoff` is required. It is installed on the project's machin
 repository. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item stands
 in `signoff/pending` with its reason.
 
-Run the main job, the whole DAC converting the 16 codes in both modes at the typical corner:
+Run the main job at the typical corner, the whole DAC converting the 16 codes in both modes and the core converting
+all 256 codes in each mode:
 
     make sim-dac CORNER=tt
 
-Run the tests and the whole sign-off (pytest, then `signoff run` on every configuration in `signoff/`):
+Run the tests and the whole sign-off (pytest, then `signoff run` on every configuration in `signoff/`, side by side,
+each into its own log in `build/logs/`, printed when all have ended):
 
     make check
 
@@ -105,21 +126,25 @@ whole sign-off run.
 
 `model/` holds the model of the conversion (`relaxation.py`), the block simulations that give its parameters at one
 corner (`blocks.py`), and the `model` bench (`bench.py`, `python3 -m model.bench` under `signoff`). The model takes
-the core as a linear network: the driven leg's pull-up or pull-down resistance, the line as RC sections, the RC node
-with its trim capacitance and the idle line. It steps the network one bit period at a time with its matrix
-exponential, adds the release charge after the last bit, lets the line share its charge with C over the settling
-period, and adds leakage and the clear residual. The block simulations of the extracted core, loaded by its buffer,
-give the capacitance of each trim bit, the hold leakage, each path's line and driver resistances (fitted to a
-one-period charge and discharge at trim codes 0 and 255), the line charge returned at release, the gate-edge release
-charges and the clear residual. The bench then picks each mode's trim code for the smallest largest |DNL| over 256
-codes, prints DNL, INL and code error over the 256 codes, each contribution switched off in turn, kT/C noise and the
-code error from 100 ps rms of clock jitter (both estimates), and compares the model with a core-level transistor run
-of the 16 codes at its trim codes (`agreement_lsb`). The `dac` bench runs the same block simulations and converts at
-the codes the model picks. The equations and the parameters are listed in `doc/datasheet.rst` (Model).
+the core as a linear network: the driven leg as a node of its own with its capacitance, pulled up or down through
+the driver's resistance; the line as RC sections with the body capacitance of the extraction; the RC node with its
+trim capacitance, each trim bit that is on behind its switch's resistance; and the idle line with its own leg. It
+steps the network one bit period at a time with its matrix exponential. After the MSB the leg lets go and shares
+its charge with the line and C over the settling period, with the gate-edge release charges, leakage and the clear
+residual added. The block simulations of the extracted core, loaded by its buffer, give the capacitance of each trim
+bit and of each pair of neighbouring bits, the switch resistance, the hold leakage, each path's line and driver
+resistances (fitted to a one-period charge and discharge at trim codes 0 and 255), each leg's capacitance (fitted
+from the jumps after codes 127 and 128 through the model's own network), the gate-edge release charges and the clear
+residual. The bench then picks each mode's trim code for the smallest largest |DNL| over 256 codes, prints DNL, INL
+and code error over the 256 codes, each contribution switched off in turn, kT/C noise and the code error from
+100 ps rms of clock jitter (both estimates), and compares the model with a core-level transistor run of the 16
+codes at its trim codes (`agreement_lsb`) and at the carries. The `dac` bench runs the same block simulations,
+converts at the codes the model picks, and sets the model's conversion of its 256-code frames beside the
+transistors' (`model_steps`). The equations and the parameters are listed in `doc/datasheet.rst` (Model).
 
 The planted fault `tests/faults/trim_msb_half.patch` draws the trim MSB as 64 units in both the layout script and
 the schematic, which LVS still matches. The model then cannot reach the fast corner's τ and its `dnl` row fails there
-(6.49 LSB at the fast corner in the run on commit 36fcd46, against 0.42 LSB at most at the other two).
+(5.64 LSB at the fast corner in the run on commit b161fc2, against 0.40 LSB at most at the other two).
 
 ## Logic bench
 
@@ -128,8 +153,9 @@ kit's cell models. `rtl/tb_ctrl.sv` compares every output with a behavioural mod
 and again before the next one. Its fixed-seed stimulus converts every code in both modes with START held, single
 frames of codes 0 and 255 among others, START pulsed in each period of a frame, reset in each period and while idle,
 and CODE, SPEED and TRIM changing during frames and while idle. A coverage bin that stays empty (back-to-back frames,
-ignored starts, resets in a frame, SPEED changed while busy, codes 0 and 255, each mode) counts as a failure. `rtl/tb_ctrl_reset.sv` starts
-with every input and register unknown, asserts reset with no clock, clocks it under reset, and then runs one frame in
+ignored starts, resets in a frame, SPEED changed while busy, codes 0 and 255, each mode) counts as a failure. The
+buffer's bias mode (`bias_fast`) is one of the outputs compared, so a bias that followed the SPEED pin during a frame
+would fail. `rtl/tb_ctrl_reset.sv` starts with every input and register unknown, asserts reset with no clock, clocks it under reset, and then runs one frame in
 each mode. It counts the outputs that are unknown at any point after reset. Run it alone with `make logic`, or through
 sign-off with `signoff sim signoff/bourdac.toml logic`. It prints `failures` and `unknown_outputs` summed over both
 netlists, and exits non-zero when a simulator is missing, a compilation fails or a count is not printed.
@@ -158,10 +184,10 @@ routing's DRC errors, antenna violations and KLayout's DRC markers, and takes th
 | Figure | Value | Worst at |
 |---|---|---|
 | violations | 0 | |
-| setup_slack_ns | 12.49 ns | slow |
-| hold_slack_ns | 0.275 ns | fast |
+| setup_slack_ns | 12.51 ns | slow |
+| hold_slack_ns | 0.312 ns | fast |
 
-These come from `signoff sim signoff/bourdac.toml flow`, which took 77 s.
+These come from the `flow` bench of the run on commit b161fc2.
 
 ## Files
 
