@@ -82,9 +82,9 @@ build/layout/core.gds: layout/core.tcl
 .PHONY: extracted
 extracted: build/body/core.spice
 
-build/body/core.spice: build/layout/core.gds layout/body.py cells/core.spice cells/driver.spice cells/rcnet.spice
+build/body/core.spice: build/layout/core.gds layout/body.py bourdac/spice.py cells/core.spice cells/driver.spice cells/rcnet.spice
 	signoff extract -D body= signoff/core.toml core
-	$(PYTHON) layout/body.py build/extracted/core.spice $@
+	$(PYTHON) -m layout.body build/extracted/core.spice $@
 
 # picture of the drawn core for the documents
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -9,8 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bourdac import measure, spice
-from bourdac.frames import CODES, LOAD, PERIOD, SPEED, WAVES, core_deck, core_frames, transient
-from bourdac.stimulus import Signal, bits
+from bourdac.frames import CODES, LOAD, PERIOD, WAVES, Plan, core_deck, core_frames, top_body, transient
 from model import blocks, relaxation
 
 # ngspice runs at once, block runs included; every corner of a sign-off runs its own pool beside the others
@@ -23,9 +22,6 @@ HISTORY_CODE = 128
 HISTORY_TAIL = [128, 0, 128]
 HISTORY_AFTER = (0, 127, 255)
 SWEEP_WAVES = ("v(rc)", "v(clr)", "i(vdd_dac)", "i(vref_src)")
-TOP_PORTS = ("VDD VSS VREF CLK RST_N START CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SPEED "
-             "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 BUSY VOUT").split()
-
 
 # core over all 256 codes
 
@@ -159,53 +155,10 @@ def write_codes(path, rows):
 
 # whole DAC with its logic
 
-class Plan:
-    """Clock, reset and input pins of a whole-DAC run, built edge by edge from the first rising edge."""
-
-    def __init__(self, trims, start):
-        self.signals = {name: Signal(name) for name in TOP_PORTS[3:-2]}
-        self.trims = trims
-        self.time = start
-        self.frames = []
-
-    def set_mode(self, mode, when):
-        self.signals["SPEED"].at(when, SPEED[mode])
-        for bit, value in enumerate(bits(self.trims[mode])):
-            self.signals[f"TRIM{bit}"].at(when, value)
-
-    def set_code(self, code, when):
-        for bit, value in enumerate(bits(code)):
-            self.signals[f"CODE{bit}"].at(when, value)
-
-    def cycle(self, period, count=1):
-        for _ in range(count):
-            self.signals["CLK"].at(self.time, 1).at(self.time + period / 2, 0)
-            self.time += period
-
-    def run(self, mode, codes):
-        """Frames back to back: START stays high across every accepting edge, and inputs change half a period after it."""
-        period = PERIOD[mode]
-        self.set_code(codes[0], self.time - period / 2)
-        self.signals["START"].at(self.time - period / 2, 1)
-        for index, code in enumerate(codes):
-            self.frames.append((mode, code, self.time))
-            if index + 1 < len(codes):
-                self.set_code(codes[index + 1], self.time + period / 2)
-            else:
-                self.signals["START"].at(self.time + period / 2, 0)
-            self.cycle(period, 10)
-        return self.time
-
-
 def whole_plan(mode, trims):
     """Reset, then the 16 codes; the slow run first converts one fast code and changes mode while idle."""
     first = "fast" if mode == "slow" else mode
-    plan = Plan(trims, PERIOD[first])
-    plan.set_mode(first, 0.0)
-    plan.signals["RST_N"].at(0.0, 0)
-    plan.cycle(PERIOD[first], 2)
-    plan.signals["RST_N"].at(plan.time - PERIOD[first] / 2, 1)
-    plan.cycle(PERIOD[first])
+    plan = Plan.reset(trims, first)
     if mode == "slow":
         plan.run("fast", [255])
         plan.cycle(PERIOD["fast"], 2)
@@ -215,23 +168,6 @@ def whole_plan(mode, trims):
     end = plan.run(mode, CODES)
     plan.cycle(PERIOD[mode], 2)
     return plan, end
-
-
-def top_body(setting):
-    """The macro's own instances, placed at the top of the deck so that ctrl's supply current can be probed."""
-    text = (setting.root / "cells" / "bourdac.spice").read_text().replace("\n+", " ")
-    lines, inside = [], False
-    for line in text.split("\n"):
-        words = line.split()
-        if words[:2] == [".subckt", "bourdac"]:
-            if words[2:] != TOP_PORTS:
-                raise spice.SimulationError(f"cells/bourdac.spice has the ports {words[2:]}, not {TOP_PORTS}")
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0][0] not in "*$":
-            lines.append(line)
-    return lines
 
 
 def whole_run(setting, mode):

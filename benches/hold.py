@@ -10,9 +10,8 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from benches.dac import Plan, top_body
 from bourdac import measure, spice
-from bourdac.frames import LOAD, PERIOD, core_deck, frame_signals, transient
+from bourdac.frames import LOAD, PERIOD, Plan, core_deck, frame_signals, top_body, transient
 from model import blocks, relaxation
 
 WORKERS = 2
@@ -57,17 +56,6 @@ def frame_end(waves, threshold, planned, period):
     return float(falls[-1])
 
 
-def reset(trims, mode):
-    """A plan that resets the sequencer in the given mode."""
-    plan = Plan(trims, PERIOD[mode])
-    plan.set_mode(mode, 0.0)
-    plan.signals["RST_N"].at(0.0, 0)
-    plan.cycle(PERIOD[mode], 2)
-    plan.signals["RST_N"].at(plan.time - PERIOD[mode] / 2, 1)
-    plan.cycle(PERIOD[mode])
-    return plan
-
-
 def simulate(setting, name, title, plan, mode, end, stop, sequenced):
     """The plan's frames converted, by the macro through its sequencer or by the core from frame sources: waveforms and the frame's end.
 
@@ -91,7 +79,7 @@ def simulate(setting, name, title, plan, mode, end, stop, sequenced):
 
 def conversion_plan(trims, mode, code, hold):
     """The far code, then the code, in one mode: the plan, the end of the second frame and the end of the run."""
-    plan = reset(trims, mode)
+    plan = Plan.reset(trims, mode)
     end = plan.run(mode, [FAR[code], code])
     plan.cycle(PERIOD[mode], CLOCK_AFTER)
     return plan, end, end + SETTLE_ROOM[mode] + (HOLD if hold else 0)
@@ -100,7 +88,7 @@ def conversion_plan(trims, mode, code, hold):
 def change_plan():
     """A slow frame at one trim, then a fast frame at another that turns a trim group off: the plan and its ends."""
     (first_mode, first_code, first_trim), (mode, code, trim) = CHANGE["before"], CHANGE["after"]
-    plan = reset({first_mode: first_trim, mode: trim}, first_mode)
+    plan = Plan.reset({first_mode: first_trim, mode: trim}, first_mode)
     plan.run(first_mode, [first_code])
     plan.cycle(PERIOD[first_mode])
     plan.set_mode(mode, plan.time - PERIOD[first_mode] / 2)

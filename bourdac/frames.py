@@ -1,4 +1,4 @@
-"""Frames of the core alone, driven as the sequencer drives it, and the modes they run in."""
+"""Frames of the core alone, driven as the sequencer drives it, and of the whole macro driven at its pins."""
 
 from bourdac import measure, spice
 from bourdac.stimulus import Signal, bits
@@ -7,6 +7,8 @@ PERIOD = {"fast": 200e-9, "slow": 2e-6}
 SPEED = {"fast": 1, "slow": 0}
 LOAD = "2p"
 CODES = [0, 1, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 254, 255]
+TOP_PORTS = ("VDD VSS VREF CLK RST_N START CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SPEED "
+             "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 BUSY VOUT").split()
 WAVES = ["v(rc)", "v(clr)", "v(busy)", "v(vout)", "i(vdd_dac)", "i(vref_src)", "xctrl:vdd#branch"]
 
 
@@ -68,3 +70,71 @@ def core_errors(setting, mode, trim, codes):
     waves = measure.read_wrdata(setting.folder / f"{name}.txt", ["rc", "clr"])
     held = measure.held_values(waves["time"], waves["rc"], waves["clr"], period, len(codes), setting.vdd / 2)
     return measure.code_errors(held, codes, setting.vref)
+
+
+# the whole macro, driven at its pins
+
+class Plan:
+    """Clock, reset and input pins of a whole-DAC run, built edge by edge from the first rising edge."""
+
+    def __init__(self, trims, start):
+        self.signals = {name: Signal(name) for name in TOP_PORTS[3:-2]}
+        self.trims = trims
+        self.time = start
+        self.frames = []
+
+    @classmethod
+    def reset(cls, trims, mode):
+        """A plan that holds the sequencer in reset for two rising edges in the given mode and releases it."""
+        plan = cls(trims, PERIOD[mode])
+        plan.set_mode(mode, 0.0)
+        plan.signals["RST_N"].at(0.0, 0)
+        plan.cycle(PERIOD[mode], 2)
+        plan.signals["RST_N"].at(plan.time - PERIOD[mode] / 2, 1)
+        plan.cycle(PERIOD[mode])
+        return plan
+
+    def set_mode(self, mode, when):
+        self.signals["SPEED"].at(when, SPEED[mode])
+        for bit, value in enumerate(bits(self.trims[mode])):
+            self.signals[f"TRIM{bit}"].at(when, value)
+
+    def set_code(self, code, when):
+        for bit, value in enumerate(bits(code)):
+            self.signals[f"CODE{bit}"].at(when, value)
+
+    def cycle(self, period, count=1):
+        for _ in range(count):
+            self.signals["CLK"].at(self.time, 1).at(self.time + period / 2, 0)
+            self.time += period
+
+    def run(self, mode, codes):
+        """Frames back to back: START stays high across every accepting edge, and inputs change half a period after it."""
+        period = PERIOD[mode]
+        self.set_code(codes[0], self.time - period / 2)
+        self.signals["START"].at(self.time - period / 2, 1)
+        for index, code in enumerate(codes):
+            self.frames.append((mode, code, self.time))
+            if index + 1 < len(codes):
+                self.set_code(codes[index + 1], self.time + period / 2)
+            else:
+                self.signals["START"].at(self.time + period / 2, 0)
+            self.cycle(period, 10)
+        return self.time
+
+
+def top_body(setting):
+    """The macro's own instances, placed at the top of the deck so that ctrl's supply current can be probed."""
+    text = (setting.root / "cells" / "bourdac.spice").read_text().replace("\n+", " ")
+    lines, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "bourdac"]:
+            if words[2:] != TOP_PORTS:
+                raise spice.SimulationError(f"cells/bourdac.spice has the ports {words[2:]}, not {TOP_PORTS}")
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] not in "*$":
+            lines.append(line)
+    return lines

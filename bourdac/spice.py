@@ -33,6 +33,17 @@ class Setting:
         return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f".temp {self.temp:g}"]
 
 
+def join_lines(text):
+    """Lines of a netlist with each continuation line joined to the line it continues."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
 def supplies(setting, load=None):
     """Supplies of a bench deck, VREF through its 20 ohm source, and the buffer's load on VOUT when given."""
     lines = [f"vdd_dac VDD 0 {setting.vdd:g}", "vss_dac VSS 0 0", f"vdd_bench VDD_BENCH 0 {setting.vdd:g}",

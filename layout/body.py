@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from bourdac.spice import join_lines
+
 AREA_AF_PER_UM2 = 106.0  # kit's crpf_precision, poly over field oxide
 EDGE_AF_PER_UM = 55.0  # each long edge
 HEAD_UM = 2.08  # the model takes its area capacitor over l + 2.08 um, half at each end
@@ -18,16 +20,6 @@ class NetlistError(ValueError):
 def weff(width):
     """The kit's effective width at nominal poly CD."""
     return width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
-
-
-def join_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def parameters(tokens):

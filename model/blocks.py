@@ -38,20 +38,10 @@ def instants(schedule=SCHEDULE):
 
 # line bodies, read from the core's netlist
 
-def join_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
-
-
 def subcircuits(text):
     """The lines of each subcircuit of a netlist, by name."""
     blocks, name = {}, None
-    for line in join_lines(text):
+    for line in spice.join_lines(text):
         tokens = line.split()
         if tokens and tokens[0].lower() == ".subckt":
             name = tokens[1]

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from benches.hold import FAR, HOLD, PERIOD, change_plan, conversion_plan, drifts, frame_end, reset, settled
-from bourdac.frames import frame_signals
+from benches.hold import FAR, HOLD, PERIOD, change_plan, conversion_plan, drifts, frame_end, settled
+from bourdac.frames import Plan, frame_signals
 from bourdac.measure import MeasurementError
 
 VREF = 1.2
@@ -67,7 +67,7 @@ def test_frame_end_refuses_a_missing_fall():
 
 
 def test_reset_holds_the_sequencer_for_two_edges():
-    plan = reset({"fast": 97, "slow": 98}, "slow")
+    plan = Plan.reset({"fast": 97, "slow": 98}, "slow")
     period = PERIOD["slow"]
     assert plan.time == pytest.approx(4 * period)
     assert plan.signals["RST_N"].level(2 * period) == 0
