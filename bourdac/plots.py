@@ -23,6 +23,12 @@ COLUMNS = ["mode", "trim", "code", "core_held_v", "model_held_v", "core_dnl_lsb"
            "model_inl_lsb", "vdd_energy_pj", "vref_energy_pj", "power_uw"]
 
 
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def figures(folder):
     text = (folder / "command.log").read_text()
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
@@ -39,9 +45,7 @@ def conversion(folder, out):
     axis.set_title(f"fast mode, 16 codes back to back, corner {folder.name} (extracted core)")
     axis.legend(loc="upper left")
     axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "conversion_fast.png")
-    plt.close(fig)
+    save(fig, out / "conversion_fast.png")
 
 
 def frame(folder, out, code=191):
@@ -63,9 +67,7 @@ def frame(folder, out, code=191):
     axis.set_title(f"fast frame of code {code} after code {CODES[CODES.index(code) - 1]}, corner {folder.name} (extracted core)")
     axis.legend(loc="upper left", fontsize=7)
     axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "frame_fast.png")
-    plt.close(fig)
+    save(fig, out / "frame_fast.png")
 
 
 def linearity(folder, out):
@@ -92,9 +94,7 @@ def linearity(folder, out):
         axis.legend(fontsize=7)
     axes[0].set_title(f"model over 256 codes, corner {folder.name}, parameters from the extracted core")
     axes[1].set_xlabel("code")
-    fig.tight_layout()
-    fig.savefig(out / "linearity.png")
-    plt.close(fig)
+    save(fig, out / "linearity.png")
 
 
 def read_codes(path):
@@ -140,9 +140,7 @@ def core_linearity(folder, out):
     axes[0].legend(fontsize=7, ncol=2)
     axes[0].set_title(f"256 codes back to back, corner {folder.name} (extracted core and model)")
     axes[1].set_xlabel("code")
-    fig.tight_layout()
-    fig.savefig(out / "linearity_core.png")
-    plt.close(fig)
+    save(fig, out / "linearity_core.png")
 
 
 def power(folder, out):
@@ -159,9 +157,7 @@ def power(folder, out):
         axis.legend(fontsize=7, loc="upper left")
     axes[0].set_title(f"power against code, VDD and VREF, corner {folder.name} (extracted core)")
     axes[1].set_xlabel("code")
-    fig.tight_layout()
-    fig.savefig(out / "power_codes.png")
-    plt.close(fig)
+    save(fig, out / "power_codes.png")
 
 
 def errors(folder, out):
@@ -179,9 +175,7 @@ def errors(folder, out):
     axis.set_title(f"code error at the held RC node, corner {folder.name} (extracted core)")
     axis.legend()
     axis.grid(alpha=0.3, axis="y")
-    fig.tight_layout()
-    fig.savefig(out / "code_error.png")
-    plt.close(fig)
+    save(fig, out / "code_error.png")
 
 
 def main(argv):
