@@ -10,9 +10,10 @@ Core
 Trim ends
    The base capacitor was first checked against the trim codes that the ``dac`` bench picks at the slow corner (19 to
    21 of 255). A base of 28.75 x 28.75 um per square was tried to move them further from code 0, but the ``tau``
-   bench then put the fast corner only 4.6% inside code 255. The base stays at 29 x 29 um per square, with the slow
+   bench then put the fast corner only 4.6% inside code 255. The base stayed at 29 x 29 um per square, with the slow
    corner 5.9 to 6.1% and the fast corner 5.6% inside the trim ends in both modes (``tau`` bench at codes 0 and 255,
-   schematic).
+   schematic). On the extraction with the smaller legs the slow corner lies 6.2% and 6.4% inside code 0 and the fast
+   corner 9.7% and 9.6% inside code 255 (Layout, trim ends table).
 
 Carries
    After the MSB period the fast leg floats, and its charge C_leg (b7 VREF - V(rc)) reaches C through the first line
@@ -909,9 +910,9 @@ DNL over all 256 codes on the extraction
    The ``dac`` bench converts all 256 codes in order on the core, loaded by its buffer and bias, in both modes at the
    model's trim. Each mode takes four runs of 64 codes. Every run opens with three discarded frames of the codes
    before its first, so each code follows the code below it, and the last run converts code 128 again after 255 and
-   after 0. DNL and INL are taken against the end-point line with the model's own functions. The project's
-   ``core_dnl`` row (the specification's 0.5 LSB, here on transistors) is missed in fast mode at every corner, each
-   time at 191 to 192. Slow mode meets it with 0.02 to 0.06 LSB to spare. The figures come from ``signoff sim
+   after 0. DNL and INL are taken against the end-point line with the model's own functions. On the drawing before
+   the smaller legs, the project's ``core_dnl`` row (the specification's 0.5 LSB, here on transistors) was missed in
+   fast mode at every corner, each time at 191 to 192. Slow mode meets it with 0.02 to 0.06 LSB to spare. The figures come from ``signoff sim
    signoff/bourdac.toml dac --corner CORNER -j 1`` on commit ba499a9 (extracted core, buffer and bias from their
    schematics), and the model's figures are its conversion of the same frames at the same trim.
 
@@ -981,8 +982,8 @@ DNL over all 256 codes on the extraction
    every bit, and its steps there are a half to two thirds of the transistors'. The project's ``model_steps`` row
    (0.1 LSB) is therefore missed, with largest gaps of 0.29 to 0.32 LSB in fast mode and 0.12 to 0.13 LSB in slow
    mode. The fix is
-   less capacitance on LEG_F in the drawing and the leg as a node of its own in the model. Neither is made yet, and
-   both rows stay open. The stretch row ``core_inl`` is met, with 0.491 LSB at the slow corner in slow mode.
+   less capacitance on LEG_F in the drawing and the leg as a node of its own in the model, which the next paragraph
+   measures. The stretch row ``core_inl`` was met, with 0.491 LSB at the slow corner in slow mode.
 
    On the smaller legs, with the model's trim codes from the model that carries each leg on its own node, the row
    is met at every corner in both modes (``signoff run signoff/bourdac.toml`` on commit b161fc2, extracted core):
