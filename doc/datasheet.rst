@@ -13,7 +13,8 @@ Unless a figure names another run, it comes from one run of ``signoff run signof
 which took 19 minutes on 8 cores. Every row of the specification and every row of the project was met, and the three
 planted faults of that configuration were caught. The run still ended SIGNOFF FAIL, because ``signoff/pending``
 listed the ``bench_dnl`` row, which the run met, and a pending row under which nothing fails must be removed. The
-next commit, a049086, removed it and changed no circuit, bench or model.
+next commit, a049086, removed it and changed no circuit, bench or model. ``.ci/run`` on a clean clone of commit
+c13ca57 then ended SIGNOFF PASS for both configurations in 18.5 minutes, with every figure of the run the same.
 
 In that run the core (driver, line, trim array and clear switch) is simulated from its own extraction, Magic's
 netlist of ``layout/core.tcl`` with the line's body capacitance added (``make extracted``). The buffer and bias are

@@ -319,4 +319,5 @@ is also listed in ``signoff/pending``.
        bench uses the sequencer only at 70 C, the hold and model benches run below the dac bench's priority, and
        ``make signoff`` runs its configurations side by side. Each run has its line in the design notes' CPU table.
      - ``.ci/run`` on a clean clone; design notes (Sign-off time)
-     - ``signoff run signoff/bourdac.toml`` 19 minutes and 134 minutes of CPU on 8 cores
+     - ``signoff run signoff/bourdac.toml`` 19 minutes and 134 minutes of CPU on 8 cores; ``.ci/run`` on a clean
+       clone of commit c13ca57, 18.5 minutes, SIGNOFF PASS for both configurations

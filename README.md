@@ -96,7 +96,10 @@ The run took 19 minutes on 8 cores and 134 minutes of CPU. Every row was met and
 configuration were caught; its verdict was SIGNOFF FAIL only because `signoff/pending` still held the `bench_dnl`
 row, which the next commit removed. `signoff run signoff/core.toml`, the drawn core alone (DRC, LVS, the project's
 extraction and the release steps at three corners, with the planted layout fault), ended SIGNOFF PASS on commit
-a049086; the drawn core is 38,937 µm². The open items, with their reasons, stand in `signoff/pending`. Crossing
+a049086; the drawn core is 38,937 µm². `.ci/run` on a clean clone of commit c13ca57 with an empty HOME then took
+18.5 minutes on 8 cores and passed, with SIGNOFF PASS for both configurations and every figure of the table above
+the same; the commits after b161fc2 moved code between modules and changed documents, and left every deck as it
+was. The open items, with their reasons, stand in `signoff/pending`. Crossing
 runs, the attempts on the carries and the CPU of a sign-off are recorded in `doc/design_notes.rst`.
 
 ## Use
