@@ -2,14 +2,13 @@
 
 import csv
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from bourdac import measure, spice
-from bourdac.frames import CODES, LOAD, PERIOD, WAVES, Plan, core_deck, core_frames, top_body, transient
+from bourdac.frames import CARRIES, CODES, LOAD, PERIOD, WAVES, Plan, core_deck, core_frames, top_body, transient
 from model import blocks, relaxation
 
 # ngspice runs at once, block runs included; every corner of a sign-off runs its own pool beside the others
@@ -17,7 +16,6 @@ WORKERS = 3
 SWEEP_RUNS = 4
 LEAD = 3
 ALL_CODES = 2 ** measure.BITS
-CARRIES = (64, 128, 192)
 HISTORY_CODE = 128
 HISTORY_TAIL = [128, 0, 128]
 HISTORY_AFTER = (0, 127, 255)
@@ -250,8 +248,7 @@ def main():
     figures["bench_dnl_lsb"] = max(figures["fast_bench_dnl_lsb"], figures["slow_bench_dnl_lsb"])
     for name in ("core_dnl_lsb", "core_inl_lsb", f"code{HISTORY_CODE}_history_lsb", "model_steps_lsb"):
         figures[name] = max(figures[f"fast_{name}"], figures[f"slow_{name}"])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0 if all(math.isfinite(value) for value in figures.values()) else 1

@@ -6,7 +6,6 @@ the CPU time.
 """
 
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -140,8 +139,7 @@ def main():
             drift, rc_drift = drifts(waves, end + settle, HOLD, setting.vref)
             figures |= {"change_settle_us": 1e6 * settle, "change_drift_lsb": abs(drift), "change_signed_drift_lsb": drift,
                         "change_rc_drift_lsb": rc_drift}
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,6 +1,7 @@
 """ngspice runs for the project's command benches, inside a signoff run folder."""
 
 import os
+import resource
 import re
 import subprocess
 from pathlib import Path
@@ -31,6 +32,12 @@ class Setting:
 
     def head(self, title):
         return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f".temp {self.temp:g}"]
+
+
+def cpu_seconds():
+    """CPU time of the ngspice runs this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def join_lines(text):

@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,7 +14,6 @@ JITTER = 100e-12
 WORKERS = 2
 # below the dac bench, whose whole-DAC runs are the longest path of a sign-off
 NICENESS = 5
-CARRIES = (64, 128, 192)
 
 
 def write_transfer(folder, core, picks):
@@ -75,11 +73,11 @@ def model_figures(core, fits):
 
 
 def carry_steps(core_errors, model_errors, codes):
-    """The core's and the model's step into each code of CARRIES, and the largest gap between the two."""
+    """The core's and the model's step into each code of frames.CARRIES, and the largest gap between the two."""
     core_steps, uppers = measure.adjacent_steps(list(core_errors), list(codes))
     model_steps, _ = measure.adjacent_steps(list(model_errors), list(codes))
     carries = {}
-    for upper in CARRIES:
+    for upper in frames.CARRIES:
         if upper not in uppers:
             raise relaxation.ModelError(f"the codes hold no step into {upper}")
         at = uppers.index(upper)
@@ -87,16 +85,11 @@ def carry_steps(core_errors, model_errors, codes):
     return carries, max(abs(model - core) for core, model in carries.values())
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     setting = spice.Setting()
     os.nice(NICENESS)
     core, fits = blocks.simulate(setting, WORKERS)
-    blocks_cpu = cpu_seconds()
+    blocks_cpu = spice.cpu_seconds()
     figures, picks = model_figures(core, fits)
     figures["blocks_cpu_s"] = blocks_cpu
     write_transfer(setting.folder, core, picks)
@@ -120,7 +113,7 @@ def main():
         steps.append(gap)
     figures["agreement_lsb"] = max(gaps)
     figures["step_gap_lsb"] = max(steps)
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0 if all(math.isfinite(value) for value in figures.values()) else 1
