@@ -13,10 +13,11 @@ build/ctrl/ctrl.json: rtl/bourdac_ctrl.sv rtl/synth.tcl
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
-build/ctrl/ctrl.spice: build/ctrl/ctrl.json bourdac/gates.py
-	$(PYTHON) -m bourdac.gates $< $@ --rename trim_sw=TQ
+# every net carries the wire load that the routed flow gives for its fanout
+build/ctrl/ctrl.spice: build/ctrl/ctrl.json bourdac/gates.py bourdac/wireload.py flow/wire_load.csv
+	$(PYTHON) -m bourdac.gates $< $@ --rename trim_sw=TQ --wires flow/wire_load.csv
 
-test: extracted
+test: synth extracted
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, each into its own log, which is printed when all have ended
@@ -61,9 +62,15 @@ clean:
 	rm -rf build
 
 # the kit's stock OpenROAD flow on the sequencer, in build/flow, and its figures
-.PHONY: flow
+.PHONY: flow wireload
 flow:
 	$(PYTHON) -m benches.flow
+
+# the wire load of the sequencer's nets, fitted to the routed flow's wiring; the table is committed
+FINAL_SPEF := build/flow/results/sky130hd/bourdac_ctrl/base/6_final.spef
+
+wireload: flow
+	$(PYTHON) -m bourdac.wireload $(FINAL_SPEF) flow/wire_load.csv
 
 # core layout, drawn by magic in batch from the kit's generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
