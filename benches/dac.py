@@ -184,14 +184,22 @@ def whole_run(setting, mode):
     return plan, end, waves
 
 
+def section(time, starts, period):
+    """Samples of frames that start at the given times, with half a period to spare at each end.
+
+    The end needs its spare as much as the start: the held value is read just before the last frame ends, and the
+    simulator's longest step can leave no sample between that moment and the end.
+    """
+    return (time >= starts[0] - period / 2) & (time <= starts[-1] + (measure.FRAME_PERIODS + 0.5) * period)
+
+
 def whole_figures(setting, mode, plan, end, waves):
     time, threshold, period = waves["time"], setting.vdd / 2, PERIOD[mode]
     figures, sections = {}, {}
     for frame_mode, code, start in plan.frames:
         sections.setdefault(frame_mode, []).append((code, start))
     for frame_mode, frames in sections.items():
-        first, last = frames[0][1], frames[-1][1] + 10 * PERIOD[frame_mode]
-        keep = (time >= first - PERIOD[frame_mode] / 2) & (time <= last)
+        keep = section(time, [start for _, start in frames], PERIOD[frame_mode])
         held = measure.held_values(time[keep], waves["rc"][keep], waves["clr"][keep], PERIOD[frame_mode], len(frames), threshold)
         errors = measure.code_errors(held, [code for code, _ in frames], setting.vref)
         if frame_mode != mode:

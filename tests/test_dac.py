@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import dac
-from benches.dac import by_code, linearity, sweep_figures, sweep_plan, write_codes
+from benches.dac import by_code, linearity, section, sweep_figures, sweep_plan, write_codes
 from bourdac.measure import MeasurementError
 from bourdac.plots import read_codes
 
@@ -179,3 +179,13 @@ def test_table_round_trip_and_garbled_table(tmp_path, ideal_model):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="not a number"):
         read_codes(path)
+
+
+# whole-DAC sections
+
+def test_section_keeps_the_sample_after_the_last_hold():
+    period = 2e-6
+    time = np.array([-1.2e-6, -0.9e-6, 0.0, 20e-6, 39.957e-6, 40.007e-6, 40.9e-6, 41.1e-6])
+    kept = time[section(time, [0.0, 20e-6], period)]
+    assert list(kept) == list(time[1:7])
+    assert kept[-1] > 20e-6 + 9.98 * period
