@@ -5,6 +5,7 @@ bourdac driver supply order: vdd ramped with vref present and the sequencer flop
 .param down={top+fall}
 
 .include cells/core.spice
+.include build/ctrl/ctrl.spice
 
 vdd vdd 0 pwl(0 0 {rise} {vdd} {top} {vdd} {down} 0)
 vsource vsrc 0 {vref}
@@ -22,11 +23,11 @@ xota vdd 0 rc vout vout iref bias_fast ota
 cload vout 0 2p
 
 * slave latches of the leg and clear flops charged towards q high, so they wake in the crowbar state
-.ic v(xctrl.x_85_.a_1108_47#)=0.3 v(xctrl.x_85_.a_1283_21#)=0
-.ic v(xctrl.x_97_.a_1108_47#)=0.3 v(xctrl.x_97_.a_1283_21#)=0
-.ic v(xctrl.x_87_.a_1108_47#)=0.3 v(xctrl.x_87_.a_1283_21#)=0
-.ic v(xctrl.x_76_.a_1108_47#)=0.3 v(xctrl.x_76_.a_1283_21#)=0
-.ic v(xctrl.x_96_.a_1108_47#)=0.3 v(xctrl.x_96_.a_1283_21#)=0
+.ic v(xctrl.x_85_.a_1108_47)=0.3 v(xctrl.x_85_.a_1283_21)=0
+.ic v(xctrl.x_97_.a_1108_47)=0.3 v(xctrl.x_97_.a_1283_21)=0
+.ic v(xctrl.x_87_.a_1108_47)=0.3 v(xctrl.x_87_.a_1283_21)=0
+.ic v(xctrl.x_76_.a_1108_47)=0.3 v(xctrl.x_76_.a_1283_21)=0
+.ic v(xctrl.x_96_.a_1108_47)=0.3 v(xctrl.x_96_.a_1283_21)=0
 
 .save i(vsource) v(vdd) v(up_f) v(dn_f) v(up_s) v(dn_s) v(clr) v(xcore.xdriver.vmax)
 

@@ -8,6 +8,7 @@ SPEED = {"fast": 1, "slow": 0}
 LOAD = "2p"
 CODES = [0, 1, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 254, 255]
 CARRIES = (64, 128, 192)
+SEQUENCER = "build/ctrl/ctrl.spice"
 TOP_PORTS = ("VDD VSS VREF CLK RST_N START CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SPEED "
              "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 BUSY VOUT").split()
 WAVES = ["v(rc)", "v(clr)", "v(busy)", "v(vout)", "i(vdd_dac)", "i(vref_src)", "xctrl:vdd#branch"]
@@ -125,9 +126,12 @@ class Plan:
 
 
 def top_body(setting):
-    """The macro's own instances, placed at the top of the deck so that ctrl's supply current can be probed."""
+    """The macro's own instances, placed at the top of the deck so that ctrl's supply current can be probed.
+
+    The sequencer's gate netlist comes with them, since its kit cells, not the sequencer, are the listed cells.
+    """
     text = (setting.root / "cells" / "bourdac.spice").read_text().replace("\n+", " ")
-    lines, inside = [], False
+    lines, inside = [f'.include "{setting.root / SEQUENCER}"'], False
     for line in text.split("\n"):
         words = line.split()
         if words[:2] == [".subckt", "bourdac"]:
