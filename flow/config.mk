@@ -19,6 +19,7 @@ export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
 # left to itself, buffer_ports picks the delay cell clkdlybuf4s15_1 for every port
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
-# about 70 cells: a 60 um square core leaves room for the grid's met4 stripes and 34 pins
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 10 10 70 70
+# a compact core keeps the wires short, and with them the charge that the sequencer switches; its edges lie on
+# the row and site grid, and the margin around it holds the 34 pins
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 2.72 2.72 57.12 57.12
