@@ -23,11 +23,11 @@ xota vdd 0 rc vout vout iref bias_fast ota
 cload vout 0 2p
 
 * slave latches of the leg and clear flops charged towards q high, so they wake in the crowbar state
-.ic v(xctrl.x_77_.a_1108_47)=0.3 v(xctrl.x_77_.a_1283_21)=0
-.ic v(xctrl.x_91_.a_1108_47)=0.3 v(xctrl.x_91_.a_1283_21)=0
+.ic v(xctrl.x_80_.a_1108_47)=0.3 v(xctrl.x_80_.a_1283_21)=0
 .ic v(xctrl.x_84_.a_1108_47)=0.3 v(xctrl.x_84_.a_1283_21)=0
-.ic v(xctrl.x_81_.a_1108_47)=0.3 v(xctrl.x_81_.a_1283_21)=0
-.ic v(xctrl.x_87_.a_1108_47)=0.3 v(xctrl.x_87_.a_1283_21)=0
+.ic v(xctrl.x_73_.a_1108_47)=0.3 v(xctrl.x_73_.a_1283_21)=0
+.ic v(xctrl.x_75_.a_1108_47)=0.3 v(xctrl.x_75_.a_1283_21)=0
+.ic v(xctrl.x_88_.a_1108_47)=0.3 v(xctrl.x_88_.a_1283_21)=0
 
 .save i(vsource) v(vdd) v(up_f) v(dn_f) v(up_s) v(dn_s) v(clr) v(xcore.xdriver.vmax)
 
