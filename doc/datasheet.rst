@@ -9,22 +9,21 @@ trim sets at each corner. A two-stage Miller buffer with complementary input pai
 source followers, copies the RC node to VOUT. The followers keep the input pairs' gate charge off the RC node while
 the buffer lags the conversion.
 
-Unless a figure names another run, it comes from one run of ``signoff run signoff/bourdac.toml`` on commit b161fc2,
-which took 19 minutes on 8 cores. Every row of the specification and every row of the project was met, and the three
-planted faults of that configuration were caught. The run still ended SIGNOFF FAIL, because ``signoff/pending``
-listed the ``bench_dnl`` row, which the run met, and a pending row under which nothing fails must be removed. The
-next commit, a049086, removed it and changed no circuit, bench or model. ``.ci/run`` on a clean clone of commit
-c13ca57 then ended SIGNOFF PASS for both configurations in 18.5 minutes, with every figure of the run the same.
+Unless a figure names another run, it comes from one run of ``.ci/run`` on a clean clone of commit 8251035 with an
+empty HOME, which took 26 minutes on 8 cores and ended SIGNOFF PASS for both configurations. Every row of the
+specification and every row of the project was met, and the three planted faults of ``signoff/bourdac.toml`` and the
+one of ``signoff/core.toml`` were caught.
 
 In that run the core (driver, line, trim array and clear switch) is simulated from its own extraction, Magic's
 netlist of ``layout/core.tcl`` with the line's body capacitance added (``make extracted``). The buffer and bias are
-simulated from their schematics with estimated wire loads, and the sequencer as its gate netlist of kit cells.
-"Extracted core" marks a figure from a bench that holds the extracted core, "schematic" one from a bench of the
-buffer, bias or sequencer alone, and "model" one from the Python model, whose parameters come from block simulations
-of the extracted core at the same corner. The sign-off table labels the simulated rows "on the schematic", which is
-its label in a configuration of kind models, although the core in those benches is its extraction. The typical
-corner is tt, 1.8 V, 27 C. The slow corner is ss, 1.62 V, 0 C with resistors and capacitors high, and the fast
-corner ff, 1.98 V, 70 C with both low.
+simulated from their schematics with estimated wire loads. The sequencer is its gate netlist, with each kit cell
+taken from Magic's extraction of the cell's own layout (its junction areas and inner wiring) and a wire load on
+every net fitted to the sequencer's routed flow. "Extracted core" marks a figure from a bench that holds the
+extracted core, "schematic" one from a bench of the buffer, bias or sequencer alone, and "model" one from the Python
+model, whose parameters come from block simulations of the extracted core at the same corner. The sign-off table
+labels the simulated rows "on the schematic", which is its label in a configuration of kind models, although the
+core in those benches is its extraction. The typical corner is tt, 1.8 V, 27 C. The slow corner is ss, 1.62 V, 0 C
+with resistors and capacitors high, and the fast corner ff, 1.98 V, 70 C with both low.
 
 Pins
 ----
@@ -80,8 +79,9 @@ periods, LSB first, and the ninth starts the settling period with both legs off,
 of the line shares with the capacitor. The tenth edge ends the frame. If START is high on it, the next clear period
 starts at once and frames run back to back at exactly ten periods. Otherwise BUSY falls and the RC node holds.
 
-The driver and clear signals come from flops of one cell type on the same CLK edge. The inactive leg is off in every
-period. After a change of SPEED or TRIM, VOUT is valid from the end of the next frame.
+UP_F, DN_F and CLR come from flops of one cell type on every CLK edge. UP_S and DN_S come from two such flops on CLK
+gated by the frame's mode, an AND gate's delay later. The inactive leg is off in every period. After a change of
+SPEED or TRIM, VOUT is valid from the end of the next frame.
 
 .. figure:: frame_fast.png
 
@@ -441,29 +441,29 @@ Every row of the specification, with its worst figure over the corners where it 
      - Source
    * - function_typical: largest code error, both modes, 16 codes
      - 1 LSB
-     - 0.252 LSB
+     - 0.253 LSB
      - tt, slow mode, code 191
      - whole DAC, extracted core
    * - fast_code_error: 16 codes at every corner
      - 1 LSB
-     - 0.328 LSB
+     - 0.327 LSB
      - fast, code 191
      - whole DAC, extracted core
    * - slow_code_error
      - 1 LSB
-     - 0.286 LSB
+     - 0.287 LSB
      - slow, code 64
      - whole DAC, extracted core
    * - power_fast: VDD and VREF over 256 codes, sequencer included
      - 22 µW
-     - 21.16 µW
+     - 21.34 µW
      - tt
-     - core runs and whole DAC, extracted core
+     - core runs and whole DAC, extracted core, sequencer with junctions and wire loads
    * - power_slow
      - 4 µW
-     - 2.76 µW
+     - 2.84 µW
      - tt
-     - core runs and whole DAC, extracted core
+     - core runs and whole DAC, extracted core, sequencer with junctions and wire loads
    * - dnl: largest \|DNL\| over 256 codes, both modes
      - 0.5 LSB
      - 0.416 LSB
@@ -481,7 +481,7 @@ Every row of the specification, with its worst figure over the corners where it 
      - model and core, extracted core
    * - hold_drift: 100 µs after VOUT settled, codes 8 and 255, fast corner
      - 0.5 LSB
-     - 0.093 LSB
+     - 0.090 LSB
      - fast, code 8
      - core with the gate-level sequencer, buffer and bias, extracted core
    * - buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes
@@ -516,12 +516,12 @@ Every row of the specification, with its worst figure over the corners where it 
      - OpenROAD flow
    * - flow_setup_slack: slow and fast Liberty corners, 5% derate, 20 ns clock
      - 0 ns min
-     - 12.51 ns
-     - slow Liberty corner
+     - 5.87 ns
+     - fast Liberty corner
      - OpenROAD flow
    * - flow_hold_slack
      - 0 ns min
-     - 0.312 ns
+     - 0.267 ns
      - fast Liberty corner
      - OpenROAD flow
 
@@ -651,9 +651,9 @@ no gain or offset correction.
    * - 0
      - −0.041
      - −0.006
-     - −0.043
+     - −0.042
      - −0.007
-     - −0.038
+     - −0.037
      - −0.006
    * - 1
      - −0.032
@@ -663,102 +663,102 @@ no gain or offset correction.
      - −0.023
      - +0.011
    * - 7
-     - +0.012
+     - +0.011
      - +0.063
      - −0.029
      - +0.064
      - +0.045
      - +0.067
    * - 8
-     - −0.006
+     - −0.007
      - +0.042
-     - −0.043
+     - −0.044
      - +0.036
-     - +0.031
+     - +0.030
      - +0.051
    * - 15
-     - +0.043
+     - +0.041
      - +0.098
-     - −0.025
+     - −0.028
      - +0.099
-     - +0.099
+     - +0.098
      - +0.107
    * - 16
-     - −0.008
+     - −0.009
      - +0.040
-     - −0.062
+     - −0.064
      - +0.024
-     - +0.052
+     - +0.051
      - +0.061
    * - 31
-     - +0.050
+     - +0.047
      - +0.120
-     - −0.044
-     - +0.116
-     - +0.138
+     - −0.051
+     - +0.115
+     - +0.136
      - +0.138
    * - 32
-     - −0.045
+     - −0.049
      - −0.010
-     - −0.117
-     - −0.050
-     - +0.043
+     - −0.124
+     - −0.051
+     - +0.041
      - +0.035
    * - 63
-     - +0.006
+     - −0.001
      - +0.079
-     - −0.121
-     - +0.059
-     - +0.134
-     - +0.121
+     - −0.136
+     - +0.058
+     - +0.130
+     - +0.120
    * - 64
-     - −0.179
-     - −0.191
-     - −0.254
-     - −0.286
-     - −0.055
+     - −0.186
+     - −0.192
+     - −0.266
+     - −0.287
+     - −0.058
      - −0.096
    * - 127
-     - −0.174
-     - −0.143
-     - −0.289
-     - −0.203
-     - −0.021
-     - −0.059
+     - −0.189
+     - −0.145
+     - −0.316
+     - −0.206
+     - −0.029
+     - −0.060
    * - 128
-     - +0.080
-     - +0.133
-     - +0.011
-     - +0.065
-     - +0.214
+     - +0.088
+     - +0.134
+     - +0.029
+     - +0.068
+     - +0.219
      - +0.175
    * - 191
-     - +0.199
-     - +0.252
-     - +0.127
-     - +0.233
-     - +0.328
-     - +0.268
+     - +0.204
+     - +0.253
+     - +0.132
+     - +0.235
+     - +0.327
+     - +0.269
    * - 192
-     - −0.036
+     - −0.031
      - −0.032
-     - −0.124
-     - −0.133
-     - +0.111
+     - −0.112
+     - −0.131
+     - +0.113
      - +0.041
    * - 254
      - −0.030
-     - +0.010
-     - −0.089
+     - +0.011
+     - −0.090
      - −0.005
      - +0.030
      - +0.017
    * - 255
-     - −0.029
+     - −0.030
      - +0.017
-     - −0.090
+     - −0.087
      - +0.008
-     - +0.033
+     - +0.032
      - +0.020
 
 .. figure:: code_error.png
@@ -767,9 +767,9 @@ no gain or offset correction.
    extracted core).
 
 The largest step between neighbouring bench codes (``bench_dnl``) is 0.285 LSB at tt (slow mode, 191 to 192),
-0.365 LSB at the slow corner (slow mode, 191 to 192) and 0.235 LSB at the fast corner (fast mode, 127 to 128),
+0.365 LSB at the slow corner (slow mode, 191 to 192) and 0.248 LSB at the fast corner (fast mode, 127 to 128),
 against the project's 0.5 LSB. The slow-mode run first converts code 255 in fast mode, changes mode while idle and
-converts code 128. That first slow frame errs by +0.132, +0.064 and +0.174 LSB at tt, the slow corner and the fast
+converts code 128. That first slow frame errs by +0.134, +0.067 and +0.175 LSB at tt, the slow corner and the fast
 corner, within 0.001 LSB of code 128 in the table.
 
 Noise and jitter
@@ -786,31 +786,33 @@ Power
 Power is the mean over all 256 codes at tt, each code converted once after the code below it by the core with its
 buffer and bias, from VDD and through the VREF source. To it is added the sequencer's VDD power, which only the
 whole-DAC run carries, as its mean over the 16 codes of that run. That share also holds the gate charge of the
-core's inputs, which the sequencer drives. In fast mode the core runs draw 0.24 to 0.57 µW less from VDD than the
+core's inputs, which the sequencer drives. The sequencer is its gate netlist with each kit cell taken from Magic's
+extraction of the cell's own layout, which gives every transistor its junction areas and the cell its inner wiring,
+and a wire load on every net fitted to the routed flow (0.240 fF + 0.957 fF per fanout, ``flow/wire_load.csv``). In fast mode the core runs draw 0.24 to 0.57 µW less from VDD than the
 core, buffer and bias of the whole DAC at the same codes (design notes, Power over every code, commit ba499a9), so
 the fast-mode total may read that much low. Slow mode agreed within 0.01 µW there.
 
-.. list-table:: Power at tt (``dac`` bench, extracted core)
+.. list-table:: Power at tt (``dac`` bench, extracted core, sequencer with junctions and wire loads)
    :header-rows: 1
 
    * - Part
      - Fast mode
      - Slow mode
    * - Total, mean over 256 codes (``power_fast``, ``power_slow``)
-     - 21.16 µW
-     - 2.76 µW
+     - 21.34 µW
+     - 2.84 µW
    * - VDD of the driver, buffer and bias, mean over 256 codes
      - 10.62 µW
      - 1.70 µW
    * - VDD of the sequencer, mean over the 16 codes of the whole DAC
-     - 2.38 µW
-     - 0.24 µW
+     - 2.56 µW
+     - 0.32 µW
    * - VREF, mean over 256 codes
      - 8.16 µW
      - 0.82 µW
    * - Worst code's total (code)
-     - 24.83 µW (171)
-     - 3.10 µW (171)
+     - 25.00 µW (171)
+     - 3.18 µW (171)
    * - Buffer and bias supply current, code 128 (``loop`` bench, schematic)
      - 5.58 µA
      - 0.93 µA
@@ -820,8 +822,8 @@ the fast-mode total may read that much low. Slow mode agreed within 0.01 µW the
    Power of each code at tt, VDD and VREF with the sequencer's mean included, each code converted after the code
    below it (``dac`` bench, extracted core). The dashed line is the mean over the 256 codes.
 
-The bench prints the same figures at the other corners, where the specification does not judge power: 17.04 and
-2.17 µW at the slow corner and 27.66 and 4.05 µW at the fast corner, in fast and slow mode.
+The bench prints the same figures at the other corners, where the specification does not judge power: 17.27 and
+2.24 µW at the slow corner and 27.71 and 4.13 µW at the fast corner, in fast and slow mode.
 
 Hold and settling
 -----------------
@@ -861,11 +863,11 @@ core with the buffer and bias.
      - 3.49 µs, +0.115 LSB
    * - fast
      - gate-level sequencer
-     - 1.88 and 1.28 µs
-     - 2.57 and 1.64 µs
-     - −0.093 and −0.048 LSB
+     - 1.90 and 1.27 µs
+     - 2.58 and 1.65 µs
+     - −0.090 and −0.042 LSB
      - +0.007 and −0.142 LSB
-     - 2.88 µs, +0.111 LSB
+     - 2.87 µs, +0.111 LSB
 
 Layout
 ------
@@ -895,7 +897,8 @@ Not built or not met
   short of the 5% margin. Every other row of the ``tau``, ``release``, ``supply``, ``loop``, ``startup`` and ``hold``
   benches held there (design notes, Crossings).
 - VOUT follows the conversion while BUSY is high. An output that holds through a conversion is not built.
-- The buffer, bias and sequencer are simulated from their schematics with estimated wire loads. They are not drawn.
+- The buffer and bias are simulated from their schematics with estimated wire loads, and the sequencer from its
+  gate netlist of extracted kit cells with wire loads. None of the three is drawn into the macro.
 - The trim is not calibrated on chip. TRIM is a pin, and the model gives each corner's code.
 - Two remedies for the remaining carry step were tried in scratch core runs on commit 680ed0e and are not built
   (design notes, Core, Carries, attempts 2 and 3). A replica capacitor stepped with the MSB took the MSB term of

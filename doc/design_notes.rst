@@ -862,6 +862,20 @@ Hold bench through the sequencer
    drift after the mode change within 0.0003 LSB of the sequencer's (``signoff sim signoff/bourdac.toml hold
    --corner tt`` on commit 26d33d1).
 
+Held value after the last frame of a section
+   With the sequencer's kit cells taken from their layouts, the slow-mode whole-DAC run stopped on "no sample at
+   0.000345161 s". Each section of that run ended at the end of its last frame, where the held value of the last
+   frame is read, and the simulator's longest step had left no sample between that moment and the end of the
+   section. ``section()`` in ``benches/dac.py`` now keeps half a period of samples after the last frame as well as
+   before the first (commit 77669ca).
+
+Wake-up nodes of the supply deck
+   The ``.ic`` lines of ``benches/supply.sp`` named the slave-latch nodes of the kit's plain netlist
+   (``a_1108_47#``, ``a_1283_21#``). Magic's extraction of the cell's layout names them without the ``#``, so the
+   lines use the extracted names, and ``tests/test_config.py`` holds their instances to the flops that drive UP_F,
+   DN_F, UP_S, DN_S and CLR in the current gate netlist. The ``supply`` bench at tt then woke all five flops high and
+   VREF drew 0.066 µA at most (commit 8251035).
+
 Conversion
 ----------
 
@@ -1372,6 +1386,77 @@ passives low, code 128, slow mode), bias start-up 2.40 µs, bias current 118 to 
 (ss, 0 C, 1.98 V), hold drift 0.217 LSB (ff, 70 C, 1.98 V, passives high, code 255), drift after the mode change
 0.122 LSB, VOUT settling 3.33 µs (fast mode) and 22.1 µs (slow mode), hold leakage 27.8 pA, fast release step
 0.076 LSB and its ten mismatch samples 0.077 LSB at most.
+
+Sequencer power
+---------------
+
+Junctions and wire loads
+   ``power_fast`` was met at 21.16 µW on commit b161fc2 with the sequencer simulated from the kit's cell netlist
+   ``sky130_fd_sc_hd.spice``, which gives each transistor its W and L only, so none of its junctions had capacitance
+   and none of its nets had wiring. With each kit cell taken from Magic's extraction of the cell's own layout and a
+   wire load on every net, the row read 23.71 µW at tt and the sequencer's own VDD 4.93 µW against 2.38 µW
+   (``signoff sim signoff/bourdac.toml dac --corner tt``, commit 9b3f701). Ten of its 27 flops took every CLK edge,
+   and each edge charged their clock pins, their inner nodes and the clock net.
+
+   The wire load is a capacitor to VSS on each net of the gate netlist, a + b × fanout, which ``bourdac/wireload.py``
+   fits to the SPEF of the routed flow (``make wireload``, ``flow/wire_load.csv``). On commit 8251035 it is
+   0.240 fF + 0.957 fF per fanout over 162 nets.
+
+The sequencer as a listed cell
+   A cell listed in the configuration brings the kit's plain netlist of the cells it instantiates, so with ``ctrl``
+   listed the supply deck would still have run the plain cells. ``ctrl`` is no longer a listed cell. Each kit cell of
+   the gate netlist is listed with ``parasitics = "c"``, the whole-DAC decks include ``build/ctrl/ctrl.spice``, and
+   ``tests/test_config.py`` holds the lists to the gate netlist (commit 99de8b1).
+
+Cutting the switched capacitance
+   Three attempts were made. "Alone" is a scratch bench that was not committed: the gate netlist on a supply of its
+   own converts the 16 bench codes back to back in fast mode at tt, kit cells from their layouts, wire loads, and
+   fixed capacitors for the core's inputs. "Whole DAC" is the sequencer's VDD in the ``dac`` bench at tt.
+
+   .. list-table:: Sequencer power at tt, fast mode, µW
+      :header-rows: 1
+
+      * - Commit
+        - Change
+        - Alone
+        - Whole DAC
+        - ``power_fast``
+      * - 9b3f701
+        - none, the sequencer of commit b161fc2 on an 80 µm die
+        - 5.02
+        - 4.93
+        - 23.71
+      * - 1e220e0
+        - the flow on a 60 µm die with a 54 µm core, which shortens the wires
+        - 4.82
+        - not run
+        - not run
+      * - b09290d
+        - seven flops on every edge: a period code one bit apart with BUSY decoded from it, the slow pair behind a
+          clock gate, TRIM and SPEED reloaded only when a frame changes them
+        - 3.33
+        - 3.38
+        - 22.16
+      * - 8251035
+        - period[3:1] each clocked only in the periods that end with a change of that bit, CODE and SPEED in latches
+          open in the low phase before the accepting edge, the bit multiplexer with period[0] in its last stage
+        - 2.57
+        - 2.56
+        - 21.34
+
+   A ``dlclkp_1`` on CLK draws 26 fJ an edge while it stays closed, against 45 fJ for a ``dfrtp_1`` (extracted cells
+   at tt, 5 MHz), so a gate closed through most periods does not sit on CLK. The trim gate runs from the clear
+   clock, which is held high outside the ready and clear periods.
+
+   A variant of the last attempt that also gated UP_F and CLR drew 2.28 µW alone and 21.13 µW in all, but its UP_F
+   flop switched an OR gate's delay after DN_F, and the fast-mode code error at tt rose from 0.204 to 0.220 LSB. It
+   was left out, so that each leg's two gates and the clear switch on one CLK edge.
+
+CPU of the whole-DAC runs
+   The extracted cells lengthen the whole-DAC runs. In ``.ci/run`` on a clean clone of commit 8251035 the ``dac``
+   bench took 2,724, 2,726 and 2,502 s of CPU at tt, the slow corner and the fast corner, against 31.9, 32.2 and
+   30.3 minutes (1,914 to 1,932 s) on commit b161fc2, and the whole run took 26 minutes on 8 cores against 18.5
+   minutes on commit c13ca57.
 
 Sequencer flow
 --------------

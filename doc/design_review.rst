@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, and a second reading
-of the plan and the specification added one case. The first cut (every block on transistors, schematic netlists)
-was reviewed from its netlists, benches and waveforms, which gave findings 12 to 18, and the plan's changes were read
-once more against the specification, which gave findings 19 to 23. The model's first comparison with the core
-gave finding 23a. The drawn core and the model were then reviewed from their netlists, benches and one AC run of
-the extracted fast leg, which gave findings 24 to 27, and the plan's changes for the carries gave 28 to 31. Each
-finding below names its failing case, the fix taken, and the test or run that covers it. "Status" says where that
-test or run stands in the current tree, from ``signoff run signoff/bourdac.toml`` on commit b161fc2 (extracted
-core, buffer, bias and sequencer from their schematics) unless it names another run; an item that is not built yet
+The plan was reviewed before design by reviewers who had only the requirements and the plan, and a second reading of
+the plan and the specification added one case. The first cut (every block on transistors, schematic netlists) was
+reviewed from its netlists, benches and waveforms, which gave findings 12 to 18, and the plan's changes were read
+once more against the specification, which gave findings 19 to 23. The model's first comparison with the core gave
+finding 23a. The drawn core and the model were then reviewed from their netlists, benches and one AC run of the
+extracted fast leg, which gave findings 24 to 27, and the plan's changes for the carries gave 28 to 31. Simulating
+the sequencer's kit cells with their junctions and wire loads gave 32. Each finding below names its failing case,
+the fix taken, and the test or run that covers it. "Status" says where that test or run stands in the current tree,
+from ``.ci/run`` on a clean clone of commit 8251035 (extracted core, buffer and bias from their schematics,
+sequencer from its extracted kit cells with wire loads) unless it names another run; an item that is not built yet
 is also listed in ``signoff/pending``.
 
 .. list-table::
@@ -40,7 +41,7 @@ is also listed in ``signoff/pending``.
        multiplexer, and the buffer GBW is about 1 MHz where both pairs conduct.
      - ``dac`` bench prints ``fast_ctrl_power_uw`` (ctrl's own VDD current, probed in the whole-DAC run);
        ``loop`` bench prints the buffer supply current
-     - ctrl 2.38 µW, total 21.16 µW at tt over the 256 codes (see 26)
+     - ctrl 2.56 µW, total 21.34 µW at tt over the 256 codes (see 26 and 32)
    * - 3
      - The 16 function codes draw 0.73 C VREF² per frame from VREF against 1.25 C VREF² averaged over all codes,
        so power taken on them reads about 3 µW low.
@@ -56,7 +57,7 @@ is also listed in ``signoff/pending``.
      - The hold window opens once VOUT has settled to 0.1 LSB, after the far code was converted first. VOUT
        settling is stated in the pin table (5 µs fast, 50 µs slow).
      - ``hold`` bench prints ``settle_us`` and ``drift_lsb``; ``dac`` bench prints VOUT − V(rc) when BUSY falls
-     - settled within 3.59 µs (fast mode) and 24.6 µs (slow mode) at every corner; 0.093 LSB of drift at the fast
+     - settled within 3.59 µs (fast mode) and 24.6 µs (slow mode) at every corner; 0.090 LSB of drift at the fast
        corner
    * - 5
      - With heads, poly width, tc1 and the MIM edge term the τ spread is ×1.29 and ×0.755, which left 1 to 3% of
@@ -105,7 +106,7 @@ is also listed in ``signoff/pending``.
        change.
      - ``dac`` slow run converts code 255 fast, changes SPEED and TRIM while idle, then converts code 128 slow
        (``change_fast_error_lsb``, ``change_slow_error_lsb``); logic bench case writing TRIM mid-frame
-     - −0.016 and 0.132 LSB at tt; the logic bench's cases of TRIM, CODE and SPEED changing
+     - −0.017 and 0.134 LSB at tt; the logic bench's cases of TRIM, CODE and SPEED changing
        during a frame pass
    * - 10
      - The clear residual was budgeted at 0.10 LSB although an initial value is divided by 256, and the
@@ -119,7 +120,7 @@ is also listed in ``signoff/pending``.
      - minor
      - Budget restated at 13 minutes. Both modes run side by side in the bench.
      - ``dac`` bench prints ``cpu_s``
-     - 1,915 s of CPU at tt with the 256-code runs, one thread per ngspice run (see 31)
+     - 2,724 s of CPU at tt with the 256-code runs, one thread per ngspice run (see 31)
    * - 12
      - Release step. At the end of the MSB period the 1.8 V rise of the 32 µm leg PMOS gate had no path but the
        line into C: V(RC) jumped by +0.23 LSB after code 255 and −0.08 LSB after code 0 (fast, tt), and the leg's
@@ -274,7 +275,7 @@ is also listed in ``signoff/pending``.
        whole-DAC run; the average and the worst code's total are printed, and the datasheet plots power against
        code.
      - ``dac`` bench: ``fast_power_uw`` and ``slow_power_uw`` (the locked power rows), ``*_worst_power_uw``
-     - 21.16 µW (fast) and 2.76 µW (slow) at tt; code 171 back to back 24.83 µW and 3.10 µW
+     - 21.34 µW (fast) and 2.84 µW (slow) at tt; code 171 back to back 25.00 µW and 3.18 µW
    * - 27
      - The hold bench converted at a fixed trim of 128 from ideal frame sources, SPEED scaled the buffer's bias
        straight from the pin while the sequencer latched it for the driver, and the crossings predated the redrawn
@@ -285,7 +286,7 @@ is also listed in ``signoff/pending``.
        the buffer's bias. ``make crossings`` was run again.
      - ``hold`` rows; the logic bench's coverage bin of SPEED changed while BUSY is high, with ``bias_fast``
        checked against the reference model; ``make crossings``
-     - hold drift 0.093 LSB; the logic bench passes on the RTL and the gate netlist and fails when ``bias_fast``
+     - hold drift 0.090 LSB; the logic bench passes on the RTL and the gate netlist and fails when ``bias_fast``
        follows the pin; crossings in ``signoff/pending``
    * - 28
      - The 256-code runs start from an operating point, so the carries at run boundaries would compare frames
@@ -319,5 +320,11 @@ is also listed in ``signoff/pending``.
        bench uses the sequencer only at 70 C, the hold and model benches run below the dac bench's priority, and
        ``make signoff`` runs its configurations side by side. Each run has its line in the design notes' CPU table.
      - ``.ci/run`` on a clean clone; design notes (Sign-off time)
-     - ``signoff run signoff/bourdac.toml`` 19 minutes and 134 minutes of CPU on 8 cores; ``.ci/run`` on a clean
-       clone of commit c13ca57, 18.5 minutes, SIGNOFF PASS for both configurations
+     - ``.ci/run`` on a clean clone of commit 8251035, 26 minutes on 8 cores, SIGNOFF PASS for both configurations;
+       ``signoff run signoff/bourdac.toml`` on commit b161fc2, 19 minutes and 134 minutes of CPU
+   * - 32
+     - Sequencer cells simulated without junctions or wire loads. With them, ``power_fast`` read 23.71 µW.
+     - breaks ``power_fast``
+     - Cells from their layouts, routed wire loads, period bits clocked only when changing, CODE in latches.
+     - ``dac`` bench, tt
+     - 21.34 µW at tt, sequencer 2.56 µW

@@ -26,43 +26,45 @@ buffer drives VOUT. A frame is ten periods: clear, eight bits and settling.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/bourdac.toml` on commit b161fc2. The core (driver,
-line, trim array and clear switch) is simulated from its own extraction: Magic's netlist of `layout/core.tcl` plus
-the line's body capacitance. The buffer, bias and sequencer are simulated from their schematics (the sequencer as
-its gate netlist of kit cells) with estimated wire loads. "Model" rows come from the Python model, whose parameters
-are block simulations of the extracted core at the same corner. "Worst" is the worst corner of the row. The tool's
-table labels every row "on the schematic", as it does for a configuration of kind models; the run's netlists show
-the core's extraction in every bench that holds the core.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8251035 with an empty HOME. The core
+(driver, line, trim array and clear switch) is simulated from its own extraction: Magic's netlist of
+`layout/core.tcl` plus the line's body capacitance. The buffer and bias are simulated from their schematics with
+estimated wire loads. The sequencer is its gate netlist, with each kit cell taken from Magic's extraction of the
+cell's own layout (its junction areas and inner wiring) and a wire load on every net fitted to its routed flow
+(`flow/wire_load.csv`). "Model" rows come from the Python model, whose parameters are block simulations of the
+extracted core at the same corner. "Worst" is the worst corner of the row. The tool's table labels every row "on the
+schematic", as it does for a configuration of kind models; the run's netlists show the core's extraction in every
+bench that holds the core.
 
 | Row | Limit | At tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|
-| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.252 LSB | | tt, slow mode, code 191 | extracted core |
-| fast_code_error | 1 LSB | 0.199 LSB | 0.328 LSB | fast, code 191 | extracted core |
-| slow_code_error | 1 LSB | 0.252 LSB | 0.286 LSB | slow, code 64 | extracted core |
-| power_fast: VDD and VREF over 256 codes | 22 µW | 21.16 µW | | tt | extracted core |
-| power_slow | 4 µW | 2.76 µW | | tt | extracted core |
+| function_typical: largest code error, both modes, 16 codes | 1 LSB | 0.253 LSB | | tt, slow mode, code 191 | extracted core |
+| fast_code_error | 1 LSB | 0.204 LSB | 0.327 LSB | fast, code 191 | extracted core |
+| slow_code_error | 1 LSB | 0.253 LSB | 0.287 LSB | slow, code 64 | extracted core |
+| power_fast: VDD and VREF over 256 codes, sequencer with junctions and wire loads | 22 µW | 21.34 µW | | tt | extracted core |
+| power_slow, the same | 4 µW | 2.84 µW | | tt | extracted core |
 | dnl: largest \|DNL\| over 256 codes, both modes | 0.5 LSB | 0.325 LSB | 0.416 LSB | slow, slow mode | model |
 | inl_fast (stretch): largest \|INL\| over 256 codes, fast mode | 0.5 LSB | 0.233 LSB | 0.358 LSB | slow | model |
 | model_agreement: model against the core on transistors, 16 codes | 0.25 LSB | 0.070 LSB | 0.159 LSB | slow, fast mode | model and extracted core |
-| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.093 LSB | fast, code 8 | extracted core |
+| hold_drift: 100 µs after VOUT settled, codes 8 and 255 | 0.5 LSB | | 0.090 LSB | fast, code 8 | extracted core |
 | buffer_offset: sigma of 30 samples, codes 8, 128, 255, both modes | 4 mV | 3.62 mV | | tt, code 8, slow mode | schematic |
 | buffer_stability: phase margin into 2 pF | 60 deg min | 69.4 deg | 66.4 deg | fast, code 128, slow mode | schematic |
 | bias_startup: from VDD at 1.62 V to the bias within 2% | 20 µs | 1.48 µs | 2.13 µs | fast | schematic |
 | logic_bench: mismatches against the reference model | 0 | 0 | | RTL and gate netlist | Icarus Verilog |
 | logic_reset: outputs unknown after reset | 0 | 0 | | RTL and gate netlist | Icarus Verilog |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 12.51 ns, 0.312 ns | | slow and fast Liberty corners | OpenROAD flow |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 5.87 ns, 0.267 ns | | fast Liberty corner | OpenROAD flow |
 
 The transistors' linearity over all 256 codes, converted in order by the extracted core with its buffer and bias at
 the model's trim codes, beside the model's conversion of the same frames (`dac` bench):
 
 | Corner, mode | Trim | DNL, transistors (code) | DNL, model | INL, transistors (code) | Power, mean of 256 codes | Power, worst code |
 |---|---|---|---|---|---|---|
-| tt, fast | 94 | 0.306 LSB (128) | 0.325 LSB | 0.273 LSB (159) | 21.16 µW | 24.83 µW (171) |
-| tt, slow | 96 | 0.284 LSB (192) | 0.322 LSB | 0.274 LSB (159) | 2.76 µW | 3.10 µW (171) |
-| slow, fast | 21 | 0.383 LSB (128) | 0.301 LSB | 0.296 LSB (112) | 17.04 µW | 20.24 µW (171) |
-| slow, slow | 23 | 0.365 LSB (192) | 0.416 LSB | 0.325 LSB (96) | 2.17 µW | 2.47 µW (213) |
-| fast, fast | 202 | 0.281 LSB (128) | 0.321 LSB | 0.377 LSB (159) | 27.66 µW | 31.86 µW (171) |
-| fast, slow | 205 | 0.238 LSB (128) | 0.278 LSB | 0.298 LSB (159) | 4.05 µW | 4.43 µW (171) |
+| tt, fast | 94 | 0.306 LSB (128) | 0.325 LSB | 0.273 LSB (159) | 21.34 µW | 25.00 µW (171) |
+| tt, slow | 96 | 0.284 LSB (192) | 0.322 LSB | 0.274 LSB (159) | 2.84 µW | 3.18 µW (171) |
+| slow, fast | 21 | 0.383 LSB (128) | 0.301 LSB | 0.296 LSB (112) | 17.27 µW | 20.47 µW (171) |
+| slow, slow | 23 | 0.365 LSB (192) | 0.416 LSB | 0.325 LSB (96) | 2.24 µW | 2.54 µW (213) |
+| fast, fast | 202 | 0.281 LSB (128) | 0.321 LSB | 0.377 LSB (159) | 27.71 µW | 31.91 µW (171) |
+| fast, slow | 205 | 0.238 LSB (128) | 0.278 LSB | 0.298 LSB (159) | 4.13 µW | 4.51 µW (171) |
 
 Power is VDD and VREF over each frame of the 256-code core runs, plus the sequencer's mean power from the whole-DAC
 run of the 16 codes. The specification judges it at tt only. In fast mode the core runs draw 0.24 to 0.57 µW less
@@ -92,15 +94,12 @@ The project's own rows, from the same run:
 | VOUT − VIN after start-up | 10 mV | 1.23 mV | slow | schematic |
 | buffer input capacitance change, 50 mV to 1.2 V (stretch) | 45 fF | 19.0 fF | slow, fast mode | schematic |
 
-The run took 19 minutes on 8 cores and 134 minutes of CPU. Every row was met and all three planted faults of this
-configuration were caught; its verdict was SIGNOFF FAIL only because `signoff/pending` still held the `bench_dnl`
-row, which the next commit removed. `signoff run signoff/core.toml`, the drawn core alone (DRC, LVS, the project's
-extraction and the release steps at three corners, with the planted layout fault), ended SIGNOFF PASS on commit
-a049086; the drawn core is 38,937 µm². `.ci/run` on a clean clone of commit c13ca57 with an empty HOME then took
-18.5 minutes on 8 cores and passed, with SIGNOFF PASS for both configurations and every figure of the table above
-the same; the commits after b161fc2 moved code between modules and changed documents, and left every deck as it
-was. The open items, with their reasons, stand in `signoff/pending`. Crossing
-runs, the attempts on the carries and the CPU of a sign-off are recorded in `doc/design_notes.rst`.
+The run took 26 minutes on 8 cores and ended SIGNOFF PASS for both configurations. Every row was met, the three
+planted faults of `signoff/bourdac.toml` were caught, and `signoff run signoff/core.toml`, the drawn core alone
+(DRC, LVS, the project's extraction and the release steps at three corners, with the planted layout fault), passed
+in the same run; the drawn core is 38,937 µm². The commits after 8251035 changed documents only. The open items,
+with their reasons, stand in `signoff/pending`. Crossing runs, the attempts on the carries and on the sequencer's
+power, and the CPU of a sign-off are recorded in `doc/design_notes.rst`.
 
 ## Use
 
@@ -118,12 +117,12 @@ each into its own log in `build/logs/`, printed when all have ended):
 
     make check
 
-Other targets: `make synth` builds the gate netlist of the sequencer from `rtl/`, `make layout` draws the core with
-Magic, `make extracted` extracts it and adds the line's body capacitance, `make test` runs pytest alone,
-`make sim-BENCH CORNER=NAME` runs any bench at one corner, and `make crossings` runs each block's shortest bench at
-the crossings of the supply, temperature and process ranges (outside CI, logs in `runs/crossings/`), `make logic`
-and `make flow` run the sequencer's benches alone, and `make plots` redraws the datasheet's curves from the last
-whole sign-off run.
+Other targets: `make synth` builds the gate netlist of the sequencer from `rtl/`, `make wireload` runs the flow and
+refits the sequencer's wire load from its routing, `make layout` draws the core with Magic, `make extracted`
+extracts it and adds the line's body capacitance, `make test` runs pytest alone, `make sim-BENCH CORNER=NAME` runs
+any bench at one corner, and `make crossings` runs each block's shortest bench at the crossings of the supply,
+temperature and process ranges (outside CI, logs in `runs/crossings/`), `make logic` and `make flow` run the
+sequencer's benches alone, and `make plots` redraws the datasheet's curves from the last whole sign-off run.
 
 ## Model
 
@@ -147,7 +146,7 @@ transistors' (`model_steps`). The equations and the parameters are listed in `do
 
 The planted fault `tests/faults/trim_msb_half.patch` draws the trim MSB as 64 units in both the layout script and
 the schematic, which LVS still matches. The model then cannot reach the fast corner's τ and its `dnl` row fails there
-(5.64 LSB at the fast corner in the run on commit b161fc2, against 0.40 LSB at most at the other two).
+(5.64 LSB at the fast corner in the run on commit 8251035, against 0.39 LSB at most at the other two).
 
 ## Logic bench
 
@@ -179,18 +178,18 @@ The planted fault `tests/faults/msb_first.patch` makes the sequencer send the MS
 through `flow/run.sh`: synthesis with Yosys reading the SystemVerilog through slang, floorplan, placement, clock
 tree, routing, the final GDS and KLayout's DRC, on two threads, in `build/flow`. It then prints the figures of the
 `flow` bench, which `signoff` runs the same way in its own folder. The flow repairs and times the block at the kit's
-slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners with a hold margin of 0.1 ns, on an 80 × 80 µm
-die. `flow/constraint.sdc` sets a 20 ns clock, a tenth of the fast mode's bit period, with 0.25 ns setup and 0.05 ns
+slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners with a hold margin of 0.1 ns, on a 60 × 60 µm
+die with a 54.4 × 54.4 µm core. `flow/constraint.sdc` sets a 20 ns clock, a tenth of the fast mode's bit period, with 0.25 ns setup and 0.05 ns
 hold uncertainty, input and output delays of 4 ns, and a 5% early and late derate. The bench adds up detailed
 routing's DRC errors, antenna violations and KLayout's DRC markers, and takes the worst slack over both corners.
 
 | Figure | Value | Worst at |
 |---|---|---|
 | violations | 0 | |
-| setup_slack_ns | 12.51 ns | slow |
-| hold_slack_ns | 0.312 ns | fast |
+| setup_slack_ns | 5.87 ns | fast |
+| hold_slack_ns | 0.267 ns | fast |
 
-These come from the `flow` bench of the run on commit b161fc2.
+These come from the `flow` bench of the run on commit 8251035.
 
 ## Files
 
@@ -199,10 +198,10 @@ These come from the `flow` bench of the run on commit b161fc2.
 | `cells/` | hand-written SPICE of every block: `driver`, `rcnet` and `core` (drawn), `ota` and `bias` with their estimated wire loads (`*_wires.spice`, read only by simulation), and the top level `bourdac` |
 | `layout/` | the Magic Tcl script that draws the core, the script that adds the line's body capacitance to Magic's extraction, and the layout picture's script |
 | `rtl/` | the sequencer `bourdac_ctrl.sv`, its Yosys script, its self-checking testbench and its reset test |
-| `flow/` | the stock OpenROAD flow's script, configuration and constraints for the sequencer; its bench is `benches/flow.py` |
+| `flow/` | the stock OpenROAD flow's script, configuration and constraints for the sequencer, and `wire_load.csv`, the wire load of its nets fitted to the routed flow (generated by `make wireload`); the flow's bench is `benches/flow.py` |
 | `benches/` | ngspice decks of the `release`, `supply`, `tau`, `loop`, `offset`, `cin` and `startup` benches, and the `dac`, `hold`, `logic` and `flow` command benches |
 | `model/` | the model of the conversion, its block simulations and the `model` bench |
-| `bourdac/` | the library that the benches and the model import: the core's frames and modes, the ngspice runs, the logic stimulus, the code-error measurement, the gate-netlist converter and the datasheet plots |
+| `bourdac/` | the library that the benches and the model import: the core's frames and modes, the ngspice runs, the logic stimulus, the code-error measurement, the gate-netlist converter, the wire-load fit and the datasheet plots |
 | `signoff/` | the sign-off configurations (`bourdac.toml` for every row, `core.toml` for the drawn core alone), the locked limits and the list of open items |
 | `crossings/` | the crossing corners, for `make crossings` |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
