@@ -1411,7 +1411,8 @@ The sequencer as a listed cell
 Cutting the switched capacitance
    Three attempts were made. "Alone" is a scratch bench that was not committed: the gate netlist on a supply of its
    own converts the 16 bench codes back to back in fast mode at tt, kit cells from their layouts, wire loads, and
-   fixed capacitors for the core's inputs. "Whole DAC" is the sequencer's VDD in the ``dac`` bench at tt.
+   fixed capacitors for the core's inputs. Its 8251035 figure was taken with the wire-load fit of the variant below
+   (0.460 fF + 0.992 fF per fanout), before the refit. "Whole DAC" is the sequencer's VDD in the ``dac`` bench at tt.
 
    .. list-table:: Sequencer power at tt, fast mode, µW
       :header-rows: 1
@@ -1455,7 +1456,7 @@ Cutting the switched capacitance
 CPU of the whole-DAC runs
    The extracted cells lengthen the whole-DAC runs. In ``.ci/run`` on a clean clone of commit 8251035 the ``dac``
    bench took 2,724, 2,726 and 2,502 s of CPU at tt, the slow corner and the fast corner, against 31.9, 32.2 and
-   30.3 minutes (1,914 to 1,932 s) on commit b161fc2, and the whole run took 26 minutes on 8 cores against 18.5
+   30.3 minutes (1,818 to 1,932 s) on commit b161fc2, and the whole run took 26 minutes on 8 cores against 18.5
    minutes on commit c13ca57.
 
 Sequencer flow
