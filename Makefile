@@ -79,10 +79,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/core.gds
 
 # generated cells left from an earlier run are read back at the wrong scale, so the folder starts empty
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/rcnet.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(MAGIC) layout/rcnet.tcl < /dev/null > build/layout/rcnet.log 2>&1
 	test -s build/layout/rcnet.gds && test -s $@
 
 # the core's own extraction: magic's netlist plus the poly line's body capacitance

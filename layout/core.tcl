@@ -599,6 +599,4 @@ foreach {name slots end} [list UP_F $fast_slots 1 DN_F $fast_slots 1 UP_S $slow_
 save core
 writeall force
 gds write core.gds
-load rcnet
-gds write rcnet.gds
 quit -noprompt
