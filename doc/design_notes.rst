@@ -456,6 +456,15 @@ Trim code 0 above the slow-corner tau
    and 2927.6 in slow mode (``tau`` bench), above the 288.5 ns and 2885 ns needed, because of the 0.34 pF of wiring
    from RC to VSS and the fringe of the trim groups. The base squares went from 29 um to 27.8 um.
 
+The RC network's own GDS drawn as generic poly
+   ``make layout`` wrote ``rcnet.gds`` after ``core.gds`` in the same Magic run, and Magic put the rpm marker
+   (GDS 86/20) of the res_high_po devices only into the run's first ``gds write``: written first, ``rcnet.gds`` kept
+   it and ``core.gds`` lost it. Read back, the 44 line devices of ``rcnet.gds`` were res_generic_po of w 0.35, l 7.07,
+   about 4.6 kohm a section against 32 kohm, and it failed LVS against ``cells/rcnet.spice``. Only its being non-empty
+   was checked. ``signoff/core.toml`` now runs DRC and LVS on it as the cell ``rcnet`` (the check failed on 39c2767),
+   and ``layout/rcnet.tcl`` writes it from ``rcnet.mag`` in a Magic run of its own (3578fe4). ``core.gds`` is the same
+   on every layer as before, by an XOR in KLayout; the rcnet cell of ``core.gds`` and ``rcnet.gds`` XOR to nothing.
+
 Generated cells read back at twice their size
    A second Magic run in the same folder read the generated cells of the first run back with a scale factor of 2, and
    every placement came out wrong. ``make layout`` empties ``build/layout`` first.
