@@ -12,7 +12,9 @@ the buffer lags the conversion.
 Unless a figure names another run, it comes from one run of ``.ci/run`` on a clean clone of commit 8251035 with an
 empty HOME, which took 26 minutes on 8 cores and ended SIGNOFF PASS for both configurations. Every row of the
 specification and every row of the project was met, and the three planted faults of ``signoff/bourdac.toml`` and the
-one of ``signoff/core.toml`` were caught.
+one of ``signoff/core.toml`` were caught. ``.ci/run`` on a clean clone of 217f48b, whose only change to the circuits'
+files is how ``rcnet.gds`` is written and checked, took 26 minutes, ended SIGNOFF PASS for both configurations and
+gave the same figure for every row.
 
 In that run the core (driver, line, trim array and clear switch) is simulated from its own extraction, Magic's
 netlist of ``layout/core.tcl`` with the line's body capacitance added (``make extracted``). The buffer and bias are
@@ -877,8 +879,10 @@ The core (driver, the eleven-section line, base and trim capacitors, and the cle
 signoff/core.toml`` on commit a049086, the drawn core alone, ended SIGNOFF PASS. The core is clean in KLayout's and
 Magic's DRC and matches its schematic in LVS, its release steps on its own extraction are 0.078 LSB in fast mode and
 0.043 LSB in slow mode at worst over the three corners (limits 0.1 and 0.05 LSB), and the planted layout fault was
-caught. The buffer, bias and sequencer are not drawn. The sequencer goes through the kit's stock OpenROAD flow on its
-own.
+caught. ``make layout`` also writes ``rcnet.gds``, the RC network alone (line, base and trim capacitors, trim and
+clear switches, 20,692 µm² bounding box), which ``signoff/core.toml`` checks as the cell ``rcnet``; in ``.ci/run`` on
+217f48b it was clean in both DRC decks and matched ``cells/rcnet.spice`` in LVS. The buffer, bias and sequencer are
+not drawn. The sequencer goes through the kit's stock OpenROAD flow on its own.
 
 .. figure:: core_layout.png
 

@@ -328,3 +328,9 @@ is also listed in ``signoff/pending``.
      - Cells from their layouts, routed wire loads, period bits clocked only when changing, CODE in latches.
      - ``dac`` bench, tt
      - 21.34 µW at tt, sequencer 2.56 µW
+   * - 33
+     - ``rcnet.gds`` lacked the res_high_po marker and failed LVS; only its being non-empty was checked.
+     - wrong handed-over file
+     - Written in a Magic run of its own, and checked by DRC and LVS.
+     - ``signoff run signoff/core.toml``
+     - DRC and LVS pass in ``.ci/run`` on a clean clone of 217f48b
