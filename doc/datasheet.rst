@@ -62,7 +62,10 @@ Pins
        change while BUSY is high takes effect at the next accepted START.
    * - TRIM[7:0]
      - input
-     - capacitor trim, latched with START. Each mode and corner has its own code, which the model gives (Trim).
+     - capacitor trim, latched with START. The codes of the Trim table are the model's for a nominal die at each
+       corner's own supply and temperature. Each die needs its own code in each mode, found on that die at its
+       operating temperature and found again when the temperature moves. A code kept from another die or another
+       temperature can miss the 1 LSB code error (Trim).
    * - BUSY
      - output
      - high from the edge that accepts START to the end of the last settling period
@@ -108,6 +111,12 @@ core with the gate-level sequencer, buffer and bias). RST_N must be held low whi
 
 Trim
 ----
+
+The codes of the table below are the model's for a nominal die at each corner's own supply and temperature. Each die
+needs its own code in each mode, found on that die at its operating temperature and found again when the temperature
+moves, because the line's temperature coefficient moves T/τ and local mismatch moves τ by a few codes. A code kept
+from another die or another temperature can miss the 1 LSB code error. No calibration mode is built, so the code is
+found outside the macro (Not built or not met).
 
 More trim code means more capacitance and a longer τ. The model picks the code of each corner and mode for the
 smallest largest \|DNL\| over the 256 codes (Model). The ``dac``, ``model`` and ``hold`` benches each run the model's
@@ -903,7 +912,9 @@ Not built or not met
 - VOUT follows the conversion while BUSY is high. An output that holds through a conversion is not built.
 - The buffer and bias are simulated from their schematics with estimated wire loads, and the sequencer from its
   gate netlist of extracted kit cells with wire loads. None of the three is drawn into the macro.
-- The trim is not calibrated on chip. TRIM is a pin, and the model gives each corner's code.
+- The trim is not found on chip: no calibration mode is built. TRIM is a pin, and the model's codes hold for a
+  nominal die at each corner. Each die needs its own code, found at its operating temperature and again when the
+  temperature moves.
 - Two remedies for the remaining carry step were tried in scratch core runs on commit 680ed0e and are not built
   (design notes, Core, Carries, attempts 2 and 3). A replica capacitor stepped with the MSB took the MSB term of
   the carry steps at tt in fast mode from 0.71 to −0.12 LSB. It leaves the gain term, so the code errors became

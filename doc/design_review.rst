@@ -334,3 +334,9 @@ is also listed in ``signoff/pending``.
      - Written in a Magic run of its own, and checked by DRC and LVS.
      - ``signoff run signoff/core.toml``
      - DRC and LVS pass in ``.ci/run`` on a clean clone of 217f48b
+   * - 34
+     - One trim code per corner was given; a code kept from another die or temperature can miss 1 LSB.
+     - misleads a user
+     - Documents say each die's code is found on it at its temperature.
+     - documents only
+     - not simulated

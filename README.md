@@ -6,6 +6,12 @@ MIM capacitor through a res_high_po line from VREF or VSS, LSB first, one bit pe
 bit is halved before the next one arrives. An 8-bit capacitor trim sets T/τ at each corner, and a two-stage Miller
 buffer drives VOUT. A frame is ten periods: clear, eight bits and settling.
 
+TRIM[7:0] is a pin. The trim codes in this README and the datasheet are the model's for a nominal die at each
+corner's own supply and temperature. Each die needs its own code in each mode, found on that die at its operating
+temperature and found again when the temperature moves, because the line's temperature coefficient moves T/τ and
+local mismatch moves τ by a few codes. A code kept from another die or another temperature can miss the 1 LSB code
+error. No calibration mode is built, so the code is found outside the macro.
+
 | Mode | SPEED | Bit period | Frame | Rate |
 |---|---|---|---|---|
 | fast | 1 | 200 ns | 2 µs | 500 kS/s |
